@@ -1,0 +1,70 @@
+BOORA power-on hold
+
+.include ip/boora.spice
+.include benches/testbench.spice
+
+.param ramp = 10u
+.csparam ramp_time = {ramp}
+.csparam tstop = {1.2 * ramp + 50u}
+
+* slow sweep through the rising trip (slow = 1), or a ramp from 0 V to the corner supply
+.param slow = 1
+.param top = {vdd}
+.param t1 = {slow ? 20u : ramp}
+.param v1 = {slow ? 1.50 : top}
+.param t2 = {slow ? 4420u : ramp + 1u}
+.param v2 = {slow ? 1.72 : top}
+vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2})
+
+.control
+set num_threads=1
+save v(VDD) v(RESET_N) v(xdut.holdn) v(xdut.ok) v(xdut.xcore.a) v(xdut.xcore.b)
+
+* static rising trip, crossed at 0.05 mV/us, because a DC sweep can jump branches inside the hysteresis
+tran 1u 4420u 0 2u
+let half = v(RESET_N) - 0.5 * v(VDD)
+meas tran t_static when half=0 rise=1 td=20u
+meas tran static_rise_v find v(VDD) at=t_static
+set static_rise = "$&static_rise_v"
+
+* hold release and core validity from a DC up-sweep
+dc vsup 0 1.85 0.5m
+let hold_half = v(xdut.holdn) - 0.5 * v(VDD)
+meas dc hold_v when hold_half=0 fall=1
+let branch = v(xdut.xcore.a) - v(xdut.xcore.b) - 4m
+meas dc valid_branch_v when branch=0 rise=last
+
+* a false "good" from ok below the trip also counts against validity
+let false_good = (v(xdut.ok) gt 0.5 * v(VDD)) * (v(VDD) lt $static_rise - 0.05) * v(VDD)
+let valid_ok_v = vecmax(false_good)
+let valid_v = valid_branch_v
+if valid_ok_v > valid_v
+  let valid_v = valid_ok_v
+end
+let hold_margin = 1000 * (hold_v - valid_v)
+echo "valid_v = $&valid_v"
+echo "hold_margin_mv = $&hold_margin"
+
+* power-up ramp, window from 0.8 V to the static rising trip
+alterparam slow = 0
+reset
+let tmax = ramp_time / 2000
+tran 10n $&tstop 0 $&tmax
+meas tran t_start when v(VDD)=0.8 rise=1
+meas tran t_stop when v(VDD)=$static_rise rise=1
+meas tran reset_n_max_v max v(RESET_N) from=t_start to=t_stop
+
+* RESET_N must rise exactly once after 0.8 V, and only once the rail has passed the trip
+let high = (v(RESET_N) gt 0.5 * v(VDD)) * (time gt t_start)
+let points = length(high)
+let before = high[0,points-2]
+let after = high[1,points-1]
+let releases = mean(after gt before) * (points - 1)
+echo "releases = $&releases"
+meas tran t_release when v(RESET_N)=0.9 rise=1 td=t_start
+meas tran release_supply_v find v(VDD) at=t_release
+let release_margin = 1000 * (release_supply_v - $static_rise)
+echo "release_margin_mv = $&release_margin"
+.endc
+
+.end

@@ -1,0 +1,1 @@
+# BOORA measurements

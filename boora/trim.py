@@ -1,0 +1,377 @@
+# BOORA trim search
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MONITOR = ROOT / "ip" / "boora.spice"
+TESTBENCH = ROOT / "benches" / "testbench.spice"
+
+TARGET_V = 1.600
+CODES = tuple(range(-8, 8))
+TEMPERATURES = (-40, 0, 27, 65, 105)
+TRIM_TEMPERATURE = 27
+
+# Pair offset drift that the trim budget allows on top of the measured drift
+OFFSET_DRIFT_MV = 2.0
+
+# Supply profile (s, V, V/s)
+# Every run powers up, settles at 1.75 V, steps down to the top of its ramp and ramps down. A first ramp
+# at 1 mV/us places a 35 mV window, which a second run crosses at 0.05 mV/us.
+POWER_UP_S = 20e-6
+APPROACH_S = 60e-6
+RAMP_START_S = 80e-6
+HIGH_V = 1.75
+FAST_SPAN_V = 0.30
+FAST_RATE = 1e3
+SLOW_SPAN_V = 0.035
+SLOW_RATE = 50.0
+WINDOW_ABOVE_V = 0.025
+STEP_S = 0.5e-6
+MAX_STEP_S = 1e-6
+
+# A trip this close to the top of the slow ramp may still carry the approach
+SETTLE_V = 5e-3
+
+PINS = ("trim3", "trim2", "trim1", "trim0")
+SAVED = ("vdd", "reset_n") + PINS
+BIT_WEIGHTS = (-8, 4, 2, 1)
+
+SIMULATOR = ("ngspice", "-b")
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# Code and pin levels
+
+def trim_pattern(code):
+    if code not in CODES:
+        raise ValueError(f"trim code {code} is outside -8 to 7")
+    return code & 0xF
+
+
+def decode_levels(levels, supply):
+    if len(levels) != len(PINS):
+        raise SearchError(f"expected {len(PINS)} TRIM levels, got {len(levels)}")
+    code = 0
+    for pin, level, weight in zip(PINS, levels, BIT_WEIGHTS):
+        if level > 0.9 * supply:
+            code += weight
+        elif level >= 0.1 * supply:
+            raise SearchError(f"{pin} sits at {level:.3f} V, not at a rail of {supply:.3f} V")
+    return code
+
+
+# Deck
+
+def run_plan():
+    return [(code, temp) for temp in TEMPERATURES for code in CODES]
+
+
+def data_path(folder, code, temp):
+    return Path(folder) / f"trip_c{code}_t{temp}.dat"
+
+
+def ramp_end_s(span, rate):
+    return RAMP_START_S + span / rate
+
+
+def build_deck(header, netlist, monitor, testbench, folder, plan):
+    fast_stop = ramp_end_s(FAST_SPAN_V, FAST_RATE) + 5e-6
+    slow_stop = ramp_end_s(SLOW_SPAN_V, SLOW_RATE) + 5e-6
+    lines = [
+        "* BOORA trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {monitor}",
+        f".include {testbench}",
+        "",
+        f".param top={HIGH_V} span={FAST_SPAN_V} rate={FAST_RATE:g}",
+        f"vsup sup 0 pwl(0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} {APPROACH_S + 10e-6:g} {{top}}",
+        f"+ {RAMP_START_S:g} {{top}} {{{RAMP_START_S:g} + span / rate}} {{top - span}})",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    saved = " ".join(f"v({node})" for node in SAVED)
+    for code, temp in plan:
+        pattern = trim_pattern(code)
+        lines += [
+            "",
+            f"* code {code} at {temp} C, fast ramp",
+            f"alterparam trim={pattern}",
+            f"alterparam top={HIGH_V}",
+            f"alterparam span={FAST_SPAN_V}",
+            f"alterparam rate={FAST_RATE:g}",
+            "reset",
+            f"set temp = {temp}",
+            f"tran {STEP_S:g} {fast_stop:g} 0 {MAX_STEP_S:g}",
+            "let margin = v(reset_n) - 0.5 * v(vdd)",
+            f"meas tran fast_time when margin=0 fall=1 td={RAMP_START_S:g}",
+            "meas tran fast_trip find v(vdd) at=fast_time",
+            f"let window_top = fast_trip + {WINDOW_ABOVE_V}",
+            'set window_top = "$&window_top"',
+            "destroy all",
+            "",
+            "* slow ramp through the window",
+            f"alterparam trim={pattern}",
+            "alterparam top=$window_top",
+            f"alterparam span={SLOW_SPAN_V}",
+            f"alterparam rate={SLOW_RATE:g}",
+            "reset",
+            f"set temp = {temp}",
+            f"tran {STEP_S:g} {slow_stop:g} 0 {MAX_STEP_S:g}",
+            f"wrdata {data_path(folder, code, temp)} {saved}",
+            "destroy all",
+            f"echo swept code {code} at {temp} C",
+        ]
+    lines += ["", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Simulator output
+
+def check_log(returncode, log, runs):
+    if returncode != 0:
+        raise SearchError(f"ngspice exited with status {returncode}")
+    if not log.strip():
+        raise SearchError("ngspice wrote an empty log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "error" in lowered or "abort" in lowered or ("meas" in lowered and "failed" in lowered):
+            raise SearchError(f"ngspice reported: {line.strip()}")
+    swept = sum(1 for line in log.splitlines() if line.startswith("swept code "))
+    if swept != runs:
+        raise SearchError(f"ngspice finished {swept} of {runs} sweeps")
+
+
+def read_sweep(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SearchError(f"{path.name} is missing")
+    rows = path.read_text().split("\n")
+    rows = [row.split() for row in rows if row.strip()]
+    if not rows:
+        raise SearchError(f"{path.name} is empty")
+    names = [name.lower() for name in rows[0]]
+    wanted = ["time"] + [f"v({node})" for node in SAVED]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise SearchError(f"{path.name} lacks {', '.join(missing)}")
+    values = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise SearchError(f"{path.name} line {number} has {len(row)} fields, not {len(names)}")
+        try:
+            values.append([float(field) for field in row])
+        except ValueError:
+            raise SearchError(f"{path.name} line {number} is not numeric") from None
+    if len(values) < 2:
+        raise SearchError(f"{path.name} holds {len(values)} points")
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise SearchError(f"{path.name} holds a value that is not finite")
+    sweep = {node: table[:, names.index(f"v({node})")] for node in SAVED}
+    sweep["time"] = table[:, names.index("time")]
+    return sweep
+
+
+def falling_trip(time, supply, reset_n, span=SLOW_SPAN_V, rate=SLOW_RATE):
+    time, supply, reset_n = (np.asarray(vector, dtype=float) for vector in (time, supply, reset_n))
+    if not time.shape == supply.shape == reset_n.shape or time.size < 2:
+        raise SearchError("sweep vectors are short or of unequal length")
+    if not np.all(np.diff(time) > 0):
+        raise SearchError("time does not advance through the sweep")
+    ramp_end = ramp_end_s(span, rate)
+    if time[-1] < ramp_end:
+        raise SearchError(f"the run stops at {time[-1] * 1e6:.1f} us, before the ramp ends")
+    margin = reset_n - 0.5 * supply
+
+    # released after power-up and through the approach
+    held = (time >= APPROACH_S) & (time <= RAMP_START_S)
+    if not np.any(held) or np.any(margin[held] <= 0):
+        raise SearchError("RESET_N is not high before the ramp")
+
+    # first fall on the ramp
+    ramp = np.nonzero(time > RAMP_START_S)[0]
+    low = ramp[margin[ramp] <= 0]
+    if low.size == 0:
+        raise SearchError(f"RESET_N never falls down to {supply[-1]:.4f} V")
+    index = low[0]
+    if np.any(margin[index:] > 0):
+        raise SearchError("RESET_N rises again after the fall")
+    fraction = margin[index - 1] / (margin[index - 1] - margin[index])
+    crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
+    trip = supply[index - 1] + fraction * (supply[index] - supply[index - 1])
+
+    # inside the settled part of the ramp, at the planned rate
+    top = np.interp(RAMP_START_S, time, supply)
+    if crossing > ramp_end or top - trip < SETTLE_V:
+        raise SearchError(f"the fall at {trip:.4f} V lies outside the ramp from {top:.4f} V")
+    early = (time > RAMP_START_S) & (time < crossing)
+    if np.count_nonzero(early) >= 2:
+        slope = np.polyfit(time[early], supply[early], 1)[0]
+        if abs(-slope / rate - 1) > 0.1:
+            raise SearchError(f"the ramp falls at {-slope * 1e-3:.4f} mV/us, not {rate * 1e-3:.4f} mV/us")
+    return trip
+
+
+def collect_trips(folder, plan):
+    trips = {}
+    for code, temp in plan:
+        sweep = read_sweep(data_path(folder, code, temp))
+        supply = sweep["vdd"]
+        start = np.argmin(np.abs(sweep["time"] - RAMP_START_S))
+        applied = decode_levels([sweep[pin][start] for pin in PINS], supply[start])
+        if applied != code:
+            raise SearchError(f"sweep for code {code} at {temp} C ran with code {applied} on the pins")
+        try:
+            trips[code, temp] = falling_trip(sweep["time"], supply, sweep["reset_n"])
+        except SearchError as error:
+            raise SearchError(f"code {code} at {temp} C: {error}") from None
+    return trips
+
+
+def progress(text):
+    print(text, flush=True)
+
+
+def run_search(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, simulator=SIMULATOR,
+               report=progress):
+    folder = Path(folder)
+    plan = run_plan()
+
+    # clear earlier sweeps
+    for code, temp in plan:
+        data_path(folder, code, temp).unlink(missing_ok=True)
+
+    # write and run the deck
+    deck = folder / "trim.cir"
+    deck.write_text(build_deck(header, netlist, monitor, testbench, folder, plan))
+    log_lines = []
+    done = 0
+    try:
+        with subprocess.Popen([*simulator, str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True) as process:
+            for line in process.stdout:
+                log_lines.append(line)
+                if line.startswith("swept code "):
+                    done += 1
+                    report(f"sweep {done} of {len(plan)}, {line[6:].strip()}")
+            returncode = process.wait()
+    except OSError as error:
+        raise SearchError(f"ngspice did not run: {error}") from None
+    log = "".join(log_lines)
+    (folder / "trim.log").write_text(log)
+    check_log(returncode, log, len(plan))
+
+    return collect_trips(folder, plan)
+
+
+# Figures
+
+def check_grid(trips):
+    missing = [(code, temp) for temp in TEMPERATURES for code in CODES if (code, temp) not in trips]
+    if missing:
+        listed = ", ".join(f"code {code} at {temp} C" for code, temp in missing[:4])
+        raise SearchError(f"{len(missing)} trips are missing ({listed})")
+    for key, value in trips.items():
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise SearchError(f"trip for code {key[0]} at {key[1]} C is not a number: {value!r}")
+
+
+def trim_figures(trips):
+    check_grid(trips)
+    codes = np.array(CODES, dtype=float)
+    room = np.array([trips[code, TRIM_TEMPERATURE] for code in CODES])
+
+    # step, range and linearity at the trim temperature
+    step_mv = np.polyfit(codes, room, 1)[0] * 1e3
+    range_mv = (trips[CODES[-1], TRIM_TEMPERATURE] - trips[CODES[0], TRIM_TEMPERATURE]) * 1e3
+    step_errors = np.diff(room) * 1e3 - step_mv
+    max_step_error_mv = float(np.max(np.abs(step_errors)))
+
+    # best code after one trim at 27 C
+    best = min(CODES, key=lambda code: abs(trips[code, TRIM_TEMPERATURE] - TARGET_V))
+    best_error_mv = max(abs(trips[best, temp] - TARGET_V) for temp in TEMPERATURES) * 1e3
+
+    # projected error of every code
+    projected = {}
+    for code in CODES:
+        drift_mv = max(abs(trips[code, temp] - trips[code, TRIM_TEMPERATURE])
+                       for temp in TEMPERATURES) * 1e3
+        projected[code] = drift_mv + abs(step_mv) / 2 + OFFSET_DRIFT_MV
+    worst = max(CODES, key=lambda code: projected[code])
+
+    return {
+        "step_mv": float(step_mv),
+        "range_mv": float(range_mv),
+        "untrimmed_v": float(trips[0, TRIM_TEMPERATURE]),
+        "code": best,
+        "max_step_error_mv": max_step_error_mv,
+        "best_error_mv": float(best_error_mv),
+        "worst_code": worst,
+        "error_mv": float(max(best_error_mv, projected[worst])),
+    }
+
+
+def trip_table(trips):
+    lines = ["falling trip in V, code against temperature",
+             "code" + "".join(f"{temp:>8d} C" for temp in TEMPERATURES)]
+    for code in CODES:
+        lines.append(f"{code:>4d}" + "".join(f"{trips[code, temp]:>10.4f}" for temp in TEMPERATURES))
+    return lines
+
+
+def figure_lines(figures):
+    lines = []
+    for name, value in figures.items():
+        if isinstance(value, int):
+            lines.append(f"{name} = {value}")
+        else:
+            lines.append(f"{name} = {value:.5f}")
+    return lines
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"trim search needs {error.args[0]} in the environment", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+    progress(f"trim search at corner {corner}, {len(run_plan())} sweeps")
+    try:
+        trips = run_search(folder, header, netlist)
+        figures = trim_figures(trips)
+    except SearchError as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
+
+    # keep the trips beside the log
+    with open(folder / "trips.csv", "w") as table:
+        table.write("code,temp_c,trip_v\n")
+        for (code, temp), trip in sorted(trips.items()):
+            table.write(f"{code},{temp},{trip:.6f}\n")
+
+    for line in trip_table(trips):
+        print(line)
+    for line in figure_lines(figures):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification and by
+hand calculation with the kit's model files. A second reading of the revised plan added three cases
+(R1 to R3). Each finding below is listed with the case that fails, its severity, the fix that was
+built and the row or run that covers it. The rows are those of ``signoff/boora.toml`` and the locked
+limits that it includes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - RESET_N polarity inverted
+     - At 1.8 V the rail is good, so uv is low. A non-inverting RC, an inverting Schmitt trigger
+       and an output inverter then hold RESET_N low at the nominal supply and release it during a
+       brown-out.
+     - serious
+     - ok is high for a good rail, and the path from ok to RESET_N does not invert overall.
+     - ``function_typical`` and ``function`` check the RESET_N level in every state of the
+       sequence, not only its edges.
+   * - 2
+     - Unsafe low-supply state and no room for the hold
+     - With pfet_01v8 in the mirror and stage 2, the comparator is valid only from 1.42 to 1.60 V at
+       ss and -40 C, and a starved core reads as a good rail. No hold threshold fits between that
+       and 1.45 V.
+     - serious
+     - Mirror and stage 2 in pfet_01v8_lvt. The hold releases at least 100 mV above the lowest
+       supply at which the comparator is valid, and at most 1.45 V. The por bench prints both. The
+       built core does not fully meet the plan's fail-safe rule: below about 1.05 V at ss and
+       -40 C a starved first stage lets ok read high, and only the hold keeps RESET_N low there.
+     - ``por_hold``, ``por_hold_mismatch`` and the project row ``hold_margin``.
+   * - 3
+     - Reset after the step is slew-limited
+     - Trip at 1.54 V and a step to 1.5 V leave 2.8 mV on the pair. A supply-following bias gives
+       0.3 to 0.4 uA of tail at 1.5 V, so the first stage takes 1.1 to 2 us and the total is
+       2.2 to 3.1 us.
+     - serious
+     - Tail of at least 1 uA at 1.5 V at ss and -40 C, small stage-2 device, first stage budgeted
+       as C dV / (I tanh(Vid / 2 n VT)).
+     - ``response``; a step run on the sample nearest a 1.54 V trip at slow_cold is a recorded
+       make target.
+   * - 4
+     - Trip bench measures the comparator's lag
+     - At 1 mV/us the pair input moves 70 uV/us and the falling trip reads 4 to 9 mV low.
+     - serious
+     - Each trip is crossed at 0.05 mV/us after a fast approach, from 1.85 V down to 1.42 V and
+       back.
+     - ``trip_fall``, ``trip_rise``, ``hysteresis``; ``make rate-check`` repeats the trip bench at
+       half the rate.
+   * - 5
+     - Power-up window ends at the first RESET_N rise
+     - If the hold releases at 1.36 V before uv is valid, RESET_N rises there and the window closes
+       early, so ``por_hold`` passes in the very case it exists for.
+     - serious
+     - The window ends at the static rising trip from a DC up-sweep of the same deck and sample,
+       and RESET_N must rise exactly once, after the rail has passed that trip.
+     - ``por_hold``, ``por_hold_mismatch`` and the project rows ``por_releases``,
+       ``por_releases_mismatch`` and ``por_release_after_trip``.
+   * - 6
+     - Bottom-leg trim is nonlinear and moves the hysteresis
+     - Trim segments in the bottom leg give steps of 5.0 to 9.2 mV, and a 30 mV hysteresis
+       segment gives 42.7 mV at 0111 and 21.4 mV at 1000.
+     - serious
+     - Trim and hysteresis segments at the top of Rt, each shorted by a pfet switch.
+     - ``hysteresis`` at codes 0, 8 and 7; the trim bench prints the step, the range and the
+       largest step error.
+   * - 7
+     - Offset budget undercounts the mirror
+     - Kit matching gives 0.69 mV of sigma for a 300 um2 pair and a 200 um2 mirror, not the
+       budgeted value.
+     - minor
+     - Pair and mirror sized from the kit's matching coefficients. The pair was later reduced to
+       200 um2 for speed (see the failure notes), and the mismatch rows carry the result.
+     - ``trip_fall_mismatch``, ``trip_rise_mismatch``.
+   * - 8
+     - Divider current underestimated
+     - R_th of 100 kohm needs 5.1 uA in the top leg alone.
+     - minor
+     - Every core resistor was scaled together, which keeps the offset gain. The built core runs
+       1 uA a branch for speed (see the failure notes), so the divider and branches take 5.2 uA.
+     - ``quiescent``.
+   * - R1
+     - A fast, deep brown-out starves the core and nothing bounds the hold's assertion time
+     - At ss and -40 C the rail steps from 1.8 V to 0.8 V in 100 ns. The bias and stage 2 starve,
+       ok stays high, and a pull-up of several megohms on holdn takes microseconds, so RESET_N can
+       stay high throughout.
+     - serious
+     - The hold asserts within 1 us of such a step. The step bench also steps to 0.8, 1.0 and
+       1.2 V, and the function bench holds 0.8 V for 2 us and requires a reset within 2 us.
+     - project row ``response_deep``; ``function_typical`` and ``function``.
+   * - R2
+     - No configuration judges the extracted core
+     - Wiring capacitance or unequal wiring resistance in the drawn core can move the response or
+       the trip, while every schematic row still passes.
+     - serious
+     - A configuration of kind analog for boora_core that runs ``trip_fall``,
+       ``trip_fall_mismatch`` and ``response`` on the whole monitor with the extracted core. It
+       comes with the drawn core, which is not built yet.
+     - Listed in ``signoff/pending`` until the layout exists.
+   * - R3
+     - The trim bench never measures the drift of the codes that real parts need
+     - A part whose untrimmed trip is 1.544 V needs code 0111. Its residual is about 21 mV, but the
+       bench sweeps temperature only at the best code of the nominal part, near code 0.
+     - serious
+     - The trim bench sweeps every code over temperature, takes each code's drift from its own
+       27 C trip, adds the half step and the 2 mV offset drift of the budget, and reports the worst
+       code as ``trim.error_mv``.
+     - ``trip_trimmed``, ``trip_trimmed_stretch``.

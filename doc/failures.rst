@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each failure met while the monitor was designed is kept here with its cause and its fix. The runs
+named are scratch decks of the same circuit at the stated corner, or the project's benches through
+``signoff sim``.
+
+Slow branch nodes after a supply step
+-------------------------------------
+
+The first core ran 0.5 uA a branch with a 400 um2 pair. A 100 ns step from 1.8 V to 1.5 V reached
+RESET_N after 1.93 us at tt and 27 C, and 2.22 us at 105 C, before any deglitch filter was in the
+path (step bench with a plain inverter in place of the output block). An AC run put the pole of
+the branch difference VA - VB at 372 kHz at 105 C. The pair's gate capacitance on nodes of 50 to
+135 kohm caused it, and removing half of the pair alone moved the pole to 922 kHz.
+
+Every core and divider resistor was halved, so each branch runs 1 uA at the trip, and the pair was
+reduced to two 25/4 fingers a side (200 um2). The pole moved to 1.56 MHz and the step reached RESET_N
+in 0.92 to 1.15 us at tt with the output block in place. The quiescent current rose by about
+2.6 uA, and the pair's share of the offset sigma by about 40%.
+
+Second-stage offset
+-------------------
+
+With a 1/3 pfet_01v8_lvt in stage 2, ok switched 3.5 to 4.9 mV below the crossing of the branch
+nodes (DC sweeps of the front end at all three corners). The stage-2 device did not carry the
+mirror's current density at the first stage's balance point. A 1/4 device moved the error to within
+1 mV at every corner and temperature.
+
+Tilt of the falling trip
+------------------------
+
+With R1 at 24 units the falling trip rose by 10 mV from -40 to 65 C at tt, so the ratio
+(R1 + 2 R_th) / R2 was too large. R1 was reduced to 23 units, which left a bow of about 5 mV at
+both ends, and three small units in the top leg restored the level.
+
+Starved first stage reads as a good rail
+----------------------------------------
+
+DC up-sweeps of the front end showed ok high below the trip at low supply: up to 0.75 V at tt and
+27 C, 1.05 V at ss and -40 C, 0.90 V at ff and -40 C and 0.55 V at ss and 105 C. When the tail and
+mirror starve, the wide pair pulls o1 toward the tail node and stage 2 conducts against a starved
+load. The plan expected o1 at the rail in that state. The hold covers this range, and the por bench
+prints the margin between the hold release and the highest such supply (row ``hold_margin``).
