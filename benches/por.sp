@@ -7,12 +7,13 @@ BOORA power-on hold
 .csparam ramp_time = {ramp}
 .csparam tstop = {1.2 * ramp + 50u}
 
-* slow sweep through the rising trip (slow = 1), or a ramp from 0 V to the corner supply
+* slow sweep (slow = 1): 1 mV/us to 1.50 V, then through the rising trip at 0.05 mV/us;
+* otherwise a ramp from 0 V to the corner supply
 .param slow = 1
 .param top = {vdd}
-.param t1 = {slow ? 20u : ramp}
+.param t1 = {slow ? 1500u : ramp}
 .param v1 = {slow ? 1.50 : top}
-.param t2 = {slow ? 4420u : ramp + 1u}
+.param t2 = {slow ? 5900u : ramp + 1u}
 .param v2 = {slow ? 1.72 : top}
 vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2})
 
@@ -20,21 +21,24 @@ vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2})
 set num_threads=1
 save v(VDD) v(RESET_N) v(xdut.holdn) v(xdut.ok) v(xdut.xcore.a) v(xdut.xcore.b)
 
-* static rising trip, crossed at 0.05 mV/us, because a DC sweep can jump branches inside the hysteresis
-tran 1u 4420u 0 2u
+* Take the static figures from the slow sweep. A DC sweep can jump branches inside the hysteresis.
+tran 1u 5900u 0 2u
+
+* static rising trip
 let half = v(RESET_N) - 0.5 * v(VDD)
-meas tran t_static when half=0 rise=1 td=20u
+meas tran t_static when half=0 rise=1 td=1500u
 meas tran static_rise_v find v(VDD) at=t_static
 set static_rise = "$&static_rise_v"
 
-* hold release and core validity from a DC up-sweep
-dc vsup 0 1.85 0.5m
+* hold release
 let hold_half = v(xdut.holdn) - 0.5 * v(VDD)
-meas dc hold_v when hold_half=0 fall=1
-let branch = v(xdut.xcore.a) - v(xdut.xcore.b) - 4m
-meas dc valid_branch_v when branch=0 rise=last
+meas tran t_hold when hold_half=0 fall=1 td=400u
+meas tran hold_v find v(VDD) at=t_hold
 
-* a false "good" from ok below the trip also counts against validity
+* lowest valid supply: branch nodes 4 mV apart, and no false "good" from ok below the trip
+let branch = v(xdut.xcore.a) - v(xdut.xcore.b) - 4m
+meas tran t_branch when branch=0 rise=last td=10u to=1500u
+meas tran valid_branch_v find v(VDD) at=t_branch
 let false_good = (v(xdut.ok) gt 0.5 * v(VDD)) * (v(VDD) lt $static_rise - 0.05) * v(VDD)
 let valid_ok_v = vecmax(false_good)
 let valid_v = valid_branch_v

@@ -4,7 +4,8 @@ BOORA trip points from slow supply crossings
 .include benches/testbench.spice
 
 .param rate = 0.05
-.param slow = {0.2 / rate * 1e-3}
+.param crossing_rate = {rate}
+.param slow = {0.2 / crossing_rate * 1e-3}
 .csparam tstop = {170u + 2 * slow}
 
 * power-up, fast approach, then 0.2 V at {rate} mV/us each way
