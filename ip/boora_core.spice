@@ -2,8 +2,8 @@
 
 .subckt boora_core VDD VSS vdiv nbias o1
 
-* branch resistors, w=1 l=50 units (32.9 kohm), interdigitated when drawn
-* R1a and R1b: 23 units each, 6x R2 so that (R1 + 2 R_th)/R2 sets a flat trip near R_th = 190 kohm
+* branch resistors, w=1 l=50 units (16.6 kohm), interdigitated when drawn
+* R1a and R1b: 23 units each, so that (R1 + 2 R_th)/R2 centres the bow of the trip with R_th near 95 kohm
 xr1a_1 vdiv na1 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr1a_2 na1 na2 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr1a_3 na2 na3 VSS sky130_fd_pr__res_high_po w=1 l=50
@@ -52,7 +52,7 @@ xr1b_21 nb20 nb21 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr1b_22 nb21 nb22 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr1b_23 nb22 b VSS sky130_fd_pr__res_high_po w=1 l=50
 
-* R2: 4 units, VT ln12 / R2 = 0.49 uA a branch at the trip
+* R2: 4 units, VT ln12 / R2 = 1 uA a branch at the trip
 xr2_1 b n2_1 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr2_2 n2_1 n2_2 VSS sky130_fd_pr__res_high_po w=1 l=50
 xr2_3 n2_2 n2_3 VSS sky130_fd_pr__res_high_po w=1 l=50
@@ -73,16 +73,13 @@ xq12_10 VSS VSS e12 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq12_11 VSS VSS e12 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq12_12 VSS VSS e12 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* input pair, four 25/4 fingers a side (400 um2 for 0.27 mV sigma); W/L 25 keeps VGS near 0.26 V at ff, 105 C,
-* where the branch nodes sit at 0.50 V, so the tail keeps 0.2 V
+* input pair, two 25/4 fingers a side (200 um2, 0.39 mV sigma); 400 um2 put too much gate capacitance
+* on the branch nodes for the 2 us response. W/L 25 keeps VGS near 0.26 V at ff, 105 C, where the
+* branch nodes sit at 0.50 V, so the tail keeps 0.2 V.
 xm1_1 d1 a tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm1_2 d1 a tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-*xm1_3 d1 a tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-*xm1_4 d1 a tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm2_1 o1 b tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xm2_2 o1 b tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-*xm2_3 o1 b tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-*xm2_4 o1 b tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * mirror, 10/20 (200 um2) in moderate inversion so gm_p/gm_n stays near 0.35
 xmp1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58

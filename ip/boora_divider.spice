@@ -4,7 +4,7 @@
 
 * The trim and hysteresis segments sit at the top of Rt, where the trip is linear in Rt
 * and the pfet switches see the full supply on their gates.
-* Small units are w=1 l=10 (3.6 kohm, about 8 mV of trip each).
+* Small units are w=2 l=10 (1.8 kohm, about 8 mV of trip each).
 
 * hysteresis, in circuit while uv is high
 xrh_1 VDD nh1 VSS sky130_fd_pr__res_high_po w=2 l=10
@@ -54,7 +54,7 @@ xrt_4 ng3 ng4 VSS sky130_fd_pr__res_high_po w=1 l=50
 xrt_5 ng4 ng5 VSS sky130_fd_pr__res_high_po w=1 l=50
 xrt_6 ng5 vdiv VSS sky130_fd_pr__res_high_po w=1 l=50
 
-* Rb, 25 units of the core's w=1 l=50, so Rt/Rb = 0.297 and R_th is near 190 kohm
+* Rb, 25 units of the core's w=1 l=50, so Rt/Rb is near 0.3 and R_th near 95 kohm
 xrb_1 vdiv nr1 VSS sky130_fd_pr__res_high_po w=1 l=50
 xrb_2 nr1 nr2 VSS sky130_fd_pr__res_high_po w=1 l=50
 xrb_3 nr2 nr3 VSS sky130_fd_pr__res_high_po w=1 l=50

@@ -2,8 +2,8 @@
 
 .subckt boora_stage2 VDD VSS o1 nbias ok uv
 
-* common source, W/L 1/3 at 0.5 uA matches the mirror's current density, so it switches at the
-* first stage's balance point; small to keep o1 light
+* common source, small to keep o1 light; 1/4 switches within 1 mV (at the supply) of the first
+* stage's balance point at every corner, where 1/3 switched 3.5 to 4.9 mV late
 xmp cs o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load, one bias unit
