@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the monitor was designed is kept here with its cause and its fix. The runs
-named are scratch decks of the same circuit at the stated corner, or the project's benches through
-``signoff sim``.
+Each failure met while the monitor was designed is kept here with its cause and its fix. Unless a
+commit is named, the runs were scratch decks of the blocks at the stated corner, or the project's
+benches through ``signoff sim`` on the uncommitted circuit of the time, and they are not kept.
 
 Slow branch nodes after a supply step
 -------------------------------------
@@ -15,8 +15,8 @@ the branch difference VA - VB at 372 kHz at 105 C. The pair's gate capacitance o
 135 kohm caused it, and removing half of the pair alone moved the pole to 922 kHz.
 
 Every core and divider resistor was halved, so each branch runs 1 uA at the trip, and the pair was
-reduced to two 25/4 fingers a side (200 um2). The pole moved to 1.56 MHz and the step reached RESET_N
-in 0.92 to 1.15 us at tt with the output block in place. The quiescent current rose by about
+reduced to two 25/4 fingers a side (200 um2). The pole moved to 1.56 MHz and in the full run on commit
+b56a7e3 the step reached RESET_N in 0.94 to 1.15 us at tt. The quiescent current rose by about
 2.6 uA, and the pair's share of the offset sigma by about 40%.
 
 Second-stage offset
@@ -46,17 +46,17 @@ prints the margin between the hold release and the highest such supply (row ``ho
 Short trim steps
 ----------------
 
-The first divider used pfet_01v8 switches of 10/0.15. The trim bench at tt gave 6.8 mV for bit 0 and
+The first divider used pfet_01v8 switches of 10/0.15. The trim bench at tt, on that uncommitted divider, gave 6.8 mV for bit 0 and
 14.8 mV for bit 1, and an 11 mV step from code -1 to 0. Each switch leaves about 430 ohm in series when
 it shorts its segment, which is a quarter of the 1.8 kohm unit of bit 0. The switches were widened to
-40/0.15 (about 110 ohm at tt, 12 Mohm off at ff and 105 C), and the trim bench then gave a step of
+40/0.15 (about 110 ohm at tt, 12 Mohm off at ff and 105 C), and the trim bench at tt on commit 2d217fe then gave a step of
 8.13 mV with no step more than 0.94 mV from the fitted step.
 
 DC sweeps inside the hysteresis
 -------------------------------
 
-The first power-on bench took the static rising trip from a DC up-sweep and read 1.597 V at tt, where a
-slow transient and a plain ngspice run gave 1.629 V. signoff runs ngspice in its HSPICE-compatible
+The first power-on bench (uncommitted) took the static rising trip from a DC up-sweep and read 1.597 V at
+tt, where a slow transient and a plain ngspice run gave 1.629 V. signoff runs ngspice in its HSPICE-compatible
 mode, in which the sweep loses convergence at many points, restarts, and can land on the other branch
 of the hysteresis loop. The static rising trip is now taken from a transient crossing at 0.05 mV/us,
 and the trim search uses transient crossings for the same reason. DC sweeps remain only where there is
@@ -65,18 +65,18 @@ a single solution or a hysteresis of a few millivolts (the hold release).
 Slow hold after a deep step
 ---------------------------
 
-With a detector and two inverters alone, the hold took 1.4 to 2 us to assert after a step from 1.8 V
+In scratch decks of the hold block alone, which are not kept, a detector and two inverters took 1.4 to 2 us to assert after a step from 1.8 V
 to 0.8 V at ss and -40 C, because the pull-up of the detector node is a 0.1 uA device. A fast-drop path
 was added: a reservoir node (1.8 Mohm and 0.29 pF) keeps the supply of the last half microsecond, and an
 lvt pfet with its gate on VDD pulls the detector node up when VDD falls faster than the reservoir by
 more than a threshold. It draws no static current and does not move the hold threshold. The planted
-fault ``hold_kick_source.patch`` removes this path, and ``response_deep`` then reads 5.5 us at slow_cold
-and -40 C.
+fault ``hold_kick_source.patch`` removes this path, and the step bench on a patched copy of commit 2d217fe
+then reads 5.5 us for ``response_deep`` at slow_cold and -40 C.
 
 Slow falling input of the Schmitt trigger
 -----------------------------------------
 
-With the RC filter directly on ok, the falling threshold of the Schmitt trigger at ss and -40 C was only
+In scratch decks of the output block alone, which are not kept, with the RC filter directly on ok, the falling threshold of the Schmitt trigger at ss and -40 C was only
 0.2 to 0.3 of the supply, because a falling input must wait for a pfet_01v8 to turn on, and the reset
 delay of the output block alone was 390 to 510 ns at 1.71 V. An inverter now drives the filter, so the
 filter node rises when the rail is lost and the nfet side of the Schmitt trigger decides the reset edge
