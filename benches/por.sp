@@ -19,7 +19,7 @@ vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2})
 
 .control
 set num_threads=1
-save v(VDD) v(RESET_N) v(xdut.holdn) v(xdut.ok) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(VDD) v(RESET_N) v(xdut.hold) v(xdut.ok) v(xdut.xcore.a) v(xdut.xcore.b)
 
 * Take the static figures from the slow sweep. A DC sweep can jump branches inside the hysteresis.
 tran 1u 5900u 0 2u
@@ -31,7 +31,7 @@ meas tran static_rise_v find v(VDD) at=t_static
 set static_rise = "$&static_rise_v"
 
 * hold release
-let hold_half = v(xdut.holdn) - 0.5 * v(VDD)
+let hold_half = v(xdut.hold) - 0.5 * v(VDD)
 meas tran t_hold when hold_half=0 fall=1 td=400u
 meas tran hold_v find v(VDD) at=t_hold
 

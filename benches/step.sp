@@ -4,9 +4,10 @@ BOORA response to a supply step
 .include benches/testbench.spice
 
 .param low = 1.5
+.param edge = 100n
 
-* power-up, settle at 1.8 V, then a 100 ns step down at 200 us
-vsup sup 0 pwl(0 0 20u 1.8 200u 1.8 200.1u {low})
+* power-up, settle at 1.8 V, then a fall to {low} in {edge} at 200 us
+vsup sup 0 pwl(0 0 20u 1.8 200u 1.8 {200u + edge} {low})
 
 .control
 set num_threads=1
@@ -20,9 +21,13 @@ if up_level < 1.5
   quit 1
 end
 
+* delay from the start of the fall, and from the rail passing 1.54 V
 meas tran t_reset when v(RESET_N)=0.2 fall=1 td=200u
+meas tran t_cross when v(VDD)=1.54 fall=1 td=200u
 let delay_us = (t_reset - 200u) * 1e6
+let after_trip_us = (t_reset - t_cross) * 1e6
 echo "delay_us = $&delay_us"
+echo "after_trip_us = $&after_trip_us"
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * BOORA hold
-.subckt boora_hold VDD VSS holdn
+.subckt boora_hold VDD VSS hold
 
 * sense the supply
 XMdiode VDD VDD sense VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so it runs dense and its drop drifts little with temperature
@@ -18,12 +18,12 @@ XRsense10 tap9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=450
 XMdetect detect sense VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width sets V_hold, 1.28 V at tt
 XMpullup detect sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest bin, 0.1 uA at 1.8 V; lvt so detect stays high at 0.8 V
 
-* buffer to holdn
+* buffer to hold
 XMreleasen release detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong against its pfet, so a small rise of detect flips it
 XMreleasep release detect VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low trip point
 XCrelease release VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF holds release low during a 10 us power-up
-XMholdnn holdn release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holdn only drives two gates
-XMholdnp holdn release VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so holdn reaches VDD at 0.8 V, ss, -40 C
+XMholdn hold release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only drives two gates
+XMholdp hold release VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so hold reaches VDD at 0.8 V, ss, -40 C
 
 * catch fast drops
 * The reservoir keeps the supply of the last microsecond, so the kick pfet conducts only
@@ -41,6 +41,6 @@ Cw_sense sense VSS 2f $ estimated wire load
 Cw_detect detect VSS 1f $ estimated wire load
 Cw_release release VSS 1f $ estimated wire load
 Cw_reservoir reservoir VSS 2f $ estimated wire load
-Cw_holdn holdn VSS 5f $ estimated wire load, route to boora_output
+Cw_hold hold VSS 5f $ estimated wire load, route to boora_output
 
 .ends boora_hold

@@ -1,5 +1,5 @@
 * BOORA output stage
-.subckt boora_output VDD VSS ok holdn RESET_N
+.subckt boora_output VDD VSS ok hold RESET_N
 
 * invert ok ahead of the filter
 * The filter node then rises when the rail is lost, so the reset edge is judged by the nfet side of the
@@ -26,11 +26,11 @@ XMn3 VDD good ntap VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.
 XMpb bad good VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 fF of driver gates
 XMnb bad good VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output NOR of bad and holdn
-XMph pull_mid holdn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blocks the pull-up while holdn is high
+* output NOR of bad and hold
+XMph pull_mid hold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ blocks the pull-up while hold is high
 XMpr RESET_N bad pull_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises 0.5 pF in about 10 ns at ss; L 0.35 for leakage
 XMnr RESET_N bad VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges 0.5 pF in a few ns at ss, 1.71 V
-XMnh RESET_N holdn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT, so 0.6 V on holdn already clears 0.5 pF at ss, -40 C; 1 nA leakage at ff, 105 C
+XMnh RESET_N hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT, so 0.6 V on hold already clears 0.5 pF at ss, -40 C; 1 nA leakage at ff, 105 C
 
 * wire loads
 Cw_rail_low rail_low VSS 1f $ estimated wire load

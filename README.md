@@ -15,7 +15,7 @@ Schmitt trigger drives the output.
        |  divider   |----->| branch R and |----->| LVT pair, |--->| stage 2 |--->| RC deglitch,  |--> RESET_N
        | trim, hyst |      | 1:12 PNP     |      | LVT mirror|    | PMOS CS |    | Schmitt, drive|
        +-----^------+      +--------------+      +-----^-----+    +----^----+    +-------^-------+
-             | uv (rail below the trip)             tail |          load |              | holdn
+             | uv (rail below the trip)             tail |          load |              | hold
              +--------------------------------------------------------------+   +------+------+
                                                   +----+---------------+----+   | MOS-Vth hold|
                                                   | bias                    |   +-------------+
