@@ -4,7 +4,7 @@ CONFIG := signoff/boora.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all test pytest signoff sim typical rate-check step-worst pending clean
+.PHONY: all test pytest layout signoff sim typical rate-check step-worst crossings pending clean
 
 all: test
 
@@ -12,8 +12,12 @@ all: test
 pytest:
 	python3 -m pytest -v tests
 
+# drawn core
+layout:
+	python3 layout/boora_core.py build/layout/boora_core.gds
+
 # every configuration under signoff/, then the open items
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -38,7 +42,12 @@ rate-check:
 
 # step response of a part whose trip lies near 1.54 V (code 1000) at slow_cold
 step-worst:
-	signoff sim $(CONFIG) step --corner slow_cold --at trim=8
+	signoff sim $(CONFIG) step --corner slow_cold --at trim=8 --at low=1.5 --at edge=100n
+
+# shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners
+crossings:
+	signoff sim benches/crossings.toml trip por step recovery dip iq function --samples 0 \
+	  --corner slow_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings
 
 pending:
 	@cat signoff/pending

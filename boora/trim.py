@@ -17,9 +17,6 @@ CODES = tuple(range(-8, 8))
 TEMPERATURES = (-40, 0, 27, 65, 105)
 TRIM_TEMPERATURE = 27
 
-# Pair offset drift that the trim budget allows on top of the measured drift
-OFFSET_DRIFT_MV = 2.0
-
 # Supply profile (s, V, V/s)
 # Every run powers up, settles at 1.75 V, steps down to the top of its ramp and ramps down. A first ramp
 # at 1 mV/us places a 35 mV window, which a second run crosses at 0.05 mV/us.
@@ -73,6 +70,14 @@ def decode_levels(levels, supply):
 
 def run_plan():
     return [(code, temp) for temp in TEMPERATURES for code in CODES]
+
+
+def trim_plan():
+    return [(code, TRIM_TEMPERATURE) for code in CODES]
+
+
+def check_plan(code):
+    return [(code, temp) for temp in TEMPERATURES if temp != TRIM_TEMPERATURE]
 
 
 def data_path(folder, code, temp):
@@ -246,16 +251,16 @@ def progress(text):
 
 
 def run_search(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, simulator=SIMULATOR,
-               report=progress):
+               report=progress, plan=None, name="trim"):
     folder = Path(folder)
-    plan = run_plan()
+    plan = run_plan() if plan is None else plan
 
     # clear earlier sweeps
     for code, temp in plan:
         data_path(folder, code, temp).unlink(missing_ok=True)
 
     # write and run the deck
-    deck = folder / "trim.cir"
+    deck = folder / f"{name}.cir"
     deck.write_text(build_deck(header, netlist, monitor, testbench, folder, plan))
     log_lines = []
     done = 0
@@ -271,10 +276,22 @@ def run_search(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, si
     except OSError as error:
         raise SearchError(f"ngspice did not run: {error}") from None
     log = "".join(log_lines)
-    (folder / "trim.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     check_log(returncode, log, len(plan))
 
     return collect_trips(folder, plan)
+
+
+def search_part(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, simulator=SIMULATOR,
+                report=progress):
+    # every code at the trim temperature, then the chosen code at the others
+    trips = run_search(folder, header, netlist, monitor, testbench, simulator, report,
+                       plan=trim_plan(), name="trim_codes")
+    code = best_code(trips)
+    report(f"code {code} is nearest {TARGET_V:.3f} V at {TRIM_TEMPERATURE} C")
+    trips.update(run_search(folder, header, netlist, monitor, testbench, simulator, report,
+                            plan=check_plan(code), name="trim_check"))
+    return trips
 
 
 # Figures
@@ -301,15 +318,15 @@ def trim_figures(trips):
     max_step_error_mv = float(np.max(np.abs(step_errors)))
 
     # best code after one trim at 27 C
-    best = min(CODES, key=lambda code: abs(trips[code, TRIM_TEMPERATURE] - TARGET_V))
-    best_error_mv = max(abs(trips[best, temp] - TARGET_V) for temp in TEMPERATURES) * 1e3
+    best = best_code(trips)
+    best_error_mv = part_error_mv(trips, best)
 
-    # projected error of every code
+    # projected error of every code: its own drift plus half a step
     projected = {}
     for code in CODES:
         drift_mv = max(abs(trips[code, temp] - trips[code, TRIM_TEMPERATURE])
                        for temp in TEMPERATURES) * 1e3
-        projected[code] = drift_mv + abs(step_mv) / 2 + OFFSET_DRIFT_MV
+        projected[code] = drift_mv + abs(step_mv) / 2
     worst = max(CODES, key=lambda code: projected[code])
 
     return {
@@ -324,11 +341,40 @@ def trim_figures(trips):
     }
 
 
+def best_code(trips):
+    missing = [code for code in CODES if (code, TRIM_TEMPERATURE) not in trips]
+    if missing:
+        raise SearchError(f"no trip at {TRIM_TEMPERATURE} C for code {missing[0]}")
+    return min(CODES, key=lambda code: abs(trips[code, TRIM_TEMPERATURE] - TARGET_V))
+
+
+def part_error_mv(trips, code):
+    missing = [temp for temp in TEMPERATURES if (code, temp) not in trips]
+    if missing:
+        raise SearchError(f"no trip for code {code} at {missing[0]} C")
+    for temp in TEMPERATURES:
+        value = trips[code, temp]
+        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+            raise SearchError(f"trip for code {code} at {temp} C is not a number: {value!r}")
+    return float(max(abs(trips[code, temp] - TARGET_V) for temp in TEMPERATURES) * 1e3)
+
+
+def part_figures(trips):
+    code = best_code(trips)
+    return {
+        "untrimmed_v": float(trips[0, TRIM_TEMPERATURE]),
+        "code": code,
+        "error_mv": part_error_mv(trips, code),
+    }
+
+
 def trip_table(trips):
     lines = ["falling trip in V, code against temperature",
              "code" + "".join(f"{temp:>8d} C" for temp in TEMPERATURES)]
     for code in CODES:
-        lines.append(f"{code:>4d}" + "".join(f"{trips[code, temp]:>10.4f}" for temp in TEMPERATURES))
+        cells = [f"{trips[code, temp]:>10.4f}" if (code, temp) in trips else f"{'-':>10}"
+                 for temp in TEMPERATURES]
+        lines.append(f"{code:>4d}" + "".join(cells))
     return lines
 
 
@@ -351,11 +397,18 @@ def main():
         print(f"trim search needs {error.args[0]} in the environment", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    part = "--part" in sys.argv[1:]
 
-    progress(f"trim search at corner {corner}, {len(run_plan())} sweeps")
     try:
-        trips = run_search(folder, header, netlist)
-        figures = trim_figures(trips)
+        if part:
+            # trim this part at 27 C, then sweep its code over temperature
+            progress(f"trim of one part at corner {corner}, seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+            trips = search_part(folder, header, netlist)
+            figures = part_figures(trips)
+        else:
+            progress(f"trim search at corner {corner}, {len(run_plan())} sweeps")
+            trips = run_search(folder, header, netlist)
+            figures = trim_figures(trips)
     except SearchError as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1

@@ -108,8 +108,7 @@ def test_known_answer():
     assert figures["max_step_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["best_error_mv"] == pytest.approx(7.34, abs=1e-6)
     assert figures["worst_code"] == -8
-    assert figures["error_mv"] == pytest.approx(10.74 + 4.0 + trim.OFFSET_DRIFT_MV, abs=1e-6)
-    assert trim.OFFSET_DRIFT_MV == 2.0
+    assert figures["error_mv"] == pytest.approx(10.74 + 4.0, abs=1e-6)
 
 
 def test_step_error_catches_a_bad_step():
@@ -135,7 +134,7 @@ def test_worst_code_first_and_last():
         trips[5 if extreme < 0 else -5, -40] -= 0.003
         figures = trim.trim_figures(trips)
         assert figures["worst_code"] == extreme
-        assert figures["error_mv"] == pytest.approx(6.0 + 4.0 + 2.0, abs=1e-6)
+        assert figures["error_mv"] == pytest.approx(6.0 + 4.0, abs=1e-6)
 
 
 def test_best_error_first_and_last_temperature():
@@ -154,6 +153,55 @@ def test_step_error_first_and_last_step():
         figures = trim.trim_figures(trips)
         assert figures["step_mv"] == pytest.approx(7.955882, abs=1e-6)
         assert figures["max_step_error_mv"] == pytest.approx(1.955882, abs=1e-6)
+
+
+# One trimmed part
+
+def test_part_known_answer():
+    figures = trim.part_figures(synthetic_trips())
+    assert figures["code"] == -3
+    assert figures["untrimmed_v"] == pytest.approx(1.6235, abs=1e-9)
+    assert figures["error_mv"] == pytest.approx(7.34, abs=1e-6)
+
+
+def test_part_uses_its_own_code_only():
+    trips = flat_trips(1.6)
+    trips[1, 105] += 0.030
+    trips[0, -40] -= 0.004
+    assert trim.part_figures(trips)["error_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_part_error_first_and_last_temperature():
+    for temp, other in ((TEMPERATURES[0], TEMPERATURES[-1]), (TEMPERATURES[-1], TEMPERATURES[0])):
+        trips = flat_trips(1.6)
+        trips[0, temp] += 0.011
+        trips[0, other] -= 0.006
+        assert trim.part_figures(trips)["error_mv"] == pytest.approx(11.0, abs=1e-6)
+
+
+def test_part_plans():
+    assert trim.trim_plan() == [(code, 27) for code in CODES]
+    assert trim.check_plan(-5) == [(-5, temp) for temp in (-40, 0, 65, 105)]
+
+
+def test_part_missing_temperature_raises():
+    trips = {key: value for key, value in flat_trips(1.6).items() if key != (0, 65)}
+    with pytest.raises(SearchError, match="65 C"):
+        trim.part_figures(trips)
+
+
+def test_part_missing_code_at_trim_temperature_raises():
+    trips = {key: value for key, value in flat_trips(1.6).items() if key != (7, 27)}
+    with pytest.raises(SearchError, match="code 7"):
+        trim.part_figures(trips)
+
+
+@pytest.mark.parametrize("value", [float("nan"), "1.6"])
+def test_part_bad_trip_value_raises(value):
+    trips = flat_trips(1.6)
+    trips[0, -40] = value
+    with pytest.raises(SearchError, match="not a number"):
+        trim.part_figures(trips)
 
 
 # Missing or garbled results
@@ -325,4 +373,16 @@ def test_search_on_behavioural_monitor(tmp_path):
     assert figures["step_mv"] == pytest.approx(8.0, abs=0.05)
     assert figures["code"] == -3
     assert figures["worst_code"] == -8
-    assert figures["error_mv"] == pytest.approx(0.001 * 78 ** 2 + 0.08 * 78 + 6.0, abs=0.3)
+    assert figures["error_mv"] == pytest.approx(0.001 * 78 ** 2 + 0.08 * 78 + 4.0, abs=0.3)
+
+
+def test_part_search_on_behavioural_monitor(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for the trim search"
+    lines = []
+    trips = trim.search_part(tmp_path, CASES / "header.spice", CASES / "cells.spice", CASES / "monitor.spice",
+                             report=lines.append)
+    assert sorted(trips) == sorted(trim.trim_plan() + trim.check_plan(-3))
+    assert "code -3 is nearest 1.600 V at 27 C" in lines
+    figures = trim.part_figures(trips)
+    assert figures["code"] == -3
+    assert figures["error_mv"] == pytest.approx(0.001 * 78 ** 2 + 0.03 * 78 + 0.5, abs=0.3)
