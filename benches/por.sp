@@ -11,7 +11,8 @@ BOORA power-on hold
 * slow sweep (slow = 1): 1 mV/us to 1.50 V, then through the rising trip at 0.05 mV/us;
 * otherwise a ramp from 0 V to the corner supply, or to {stop} where it is set
 .param slow = 1
-.param top = {stop > 0 ? stop : vdd}
+.param supply = {vdd}
+.param top = {stop > 0 ? stop : supply}
 .csparam top_v = {top}
 .param t1 = {slow ? 1500u : ramp}
 .param v1 = {slow ? 1.50 : top}

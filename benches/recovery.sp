@@ -30,7 +30,7 @@ if up_level < 1.5
 end
 
 * count the rising edges of RESET_N from the start of the dip
-let high = (v(RESET_N) gt 0.5 * v(VDD)) * (time gt dip_start)
+let high = (v(RESET_N) gt 0.5 * v(VDD)) * (time gt dip_start) + (time le dip_start)
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]

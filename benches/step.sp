@@ -22,7 +22,14 @@ if up_level < 1.5
 end
 
 * delay from the start of the fall, and from the rail passing 1.54 V
-meas tran t_reset when v(RESET_N)=0.2 fall=1 td=200u
+* A RESET_N that never falls is given the end of the run, so the row fails on its figure.
+let low_after = (v(RESET_N) lt 0.2) * (time gt 200u)
+if vecmax(low_after) > 0
+  meas tran t_reset when v(RESET_N)=0.2 fall=1 td=200u
+else
+  echo "step: RESET_N stayed high to the end of the run"
+  let t_reset = 215u
+end
 meas tran t_cross when v(VDD)=1.54 fall=1 td=200u
 let delay_us = (t_reset - 200u) * 1e6
 let after_trip_us = (t_reset - t_cross) * 1e6

@@ -4,7 +4,7 @@
 xdivider VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 uv vdiv boora_divider
 xcore VDD VSS vdiv nbias o1 boora_core
 xbias VDD VSS nbias boora_bias
-xstage2 VDD VSS o1 nbias ok uv boora_stage2
+xstage2 VDD VSS o1 nbias hold released ok uv boora_stage2
 xhold VDD VSS hold boora_hold
-xoutput VDD VSS ok hold RESET_N boora_output
+xoutput VDD VSS ok hold nbias released RESET_N boora_output
 .ends boora

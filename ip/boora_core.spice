@@ -90,12 +90,4 @@ xmt_1 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 xmt_2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt_3 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-Cw_a a VSS 10f
-Cw_b b VSS 10f
-Cw_e12 e12 VSS 5f
-Cw_d1 d1 VSS 5f
-Cw_o1 o1 VSS 5f
-Cw_tail tail VSS 5f
-
 .ends boora_core
