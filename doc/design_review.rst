@@ -117,3 +117,97 @@ Findings
        27 C trip, adds the half step and the 2 mV offset drift of the budget, and reports the worst
        code as ``trim.error_mv``.
      - ``trip_trimmed``, ``trip_trimmed_stretch``.
+
+Review of the first built circuit
+---------------------------------
+
+The first built circuit was reviewed by simulating cases on its schematic and by reading its
+netlists against the revised release scheme. The skewed corners sf_cold and fs_hot were added to the
+locked corners, and every row without a corner list of its own runs there too. The findings and the
+rows that now cover them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4
+     - A deep brown-out releases RESET_N twice, or below the trip
+     - Dips from 1.8 V to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us released, fell and released again in
+       9 of 27 cases, and a return to 1.55 V released.
+     - serious
+     - While the hold is asserted, stage 2 holds ok low and uv high, and the output block presets
+       its filter node and Schmitt trigger to "rail low". The release waits for ok to read good for
+       the release time (a starved sink discharges the filter node), while the assertion still goes
+       through the 440 kohm string. A fast-drop path in the hold asserts it on steps of about 1 V, so
+       a 0.3 us dip also completes the preset.
+     - ``recovery_releases``, ``recovery_release_level``, ``recovery_in_band``.
+   * - R5
+     - A fast power-up releases RESET_N below the trip
+     - Ramps of 1 to 5 us released at 1.22 to 1.54 V, because o1 read good while the branch nodes
+       said low.
+     - serious
+     - The same preset and release time.
+     - ``por_releases`` and ``por_release_after_trip`` on 1, 3, 5 and 10 us and 1 ms ramps,
+       ``por_hold_fast``, and ``por_stalled`` on a 3 us ramp that stops at 1.5 V.
+   * - R6
+     - The hold followed the nfet, the comparator's validity the pfet
+     - At sf and -40 C the hold released at 1.193 V while ok read good up to 1.185 V.
+     - serious
+     - The hold senses one pfet_01v8_lvt drop in series with the threshold of an nfet_01v8, and
+       the por bench takes the lowest valid supply from the raw stage-2 node ``cs``.
+     - ``hold_margin`` and ``hold_margin_mismatch`` at all five corners, ``response_deep`` at
+       0.8 V and 1.0 to 1.45 V.
+   * - R7
+     - Falls with 0.5 to 3 us edges escaped both hold paths
+     - A 1 us fall to 0.8 or 1.0 V at sf_cold left RESET_N high 3.2 us after the rail passed 1.54 V.
+     - serious
+     - The detector's pull-up follows VDD through its own gate capacitance, so it keeps pulling the
+       detector node up while the rail falls, and the detector alone asserts the hold.
+     - ``response_edges`` (1 and 3 us falls to 0.8, 1.0 and 1.2 V, timed from the rail passing
+       1.54 V).
+   * - R8
+     - The comparator kept its state through the hold
+     - A dip to 0.8 V returning to 1.615 V released RESET_N, because uv stayed low and the
+       threshold was the falling trip.
+     - serious
+     - uv is high while the hold is asserted and stays high until the output has released, so a
+       release needs the comparator to switch at the rising trip.
+     - ``recovery_in_band`` (returns to 1.55 and 1.615 V).
+   * - R9
+     - The trip bench misread rising trips below 1.56 V
+     - The slow rising ramp started at 1.56 V, so code 1000 read 27.9 mV of hysteresis at fast_hot.
+     - moderate
+     - The rising ramp starts 10 mV below the falling trip measured in the same run, and the run
+       fails when either crossing lies on its fast approach.
+     - ``hysteresis``, ``trip_rise``, ``trip_rise_mismatch``.
+   * - R10
+     - ``trip_trimmed`` printed a projection
+     - The figure was the drift of code 0111 plus a fixed 2 mV allowance.
+     - moderate
+     - The fixed allowance is gone. The trim_part bench trims each mismatch sample at 27 C and
+       measures its own error over -40 to 105 C.
+     - ``trip_trimmed``, ``trip_trimmed_samples`` (10 samples at each of the five corners).
+   * - R11
+     - Resistor widths outside the characterised set
+     - res_high_po at 1 and 2 um in the core and divider.
+     - minor
+     - 1.41 um units of 70 um and 2.85 um units of 14.5 um, with the ratios kept.
+     - The drawn core, its LVS in ``signoff/boora_core.toml``.
+   * - R12
+     - ``holdn`` was high while the hold was asserted
+     - A misleading name.
+     - minor
+     - Renamed ``hold`` (high while asserted).
+     - Reading.
+   * - R13
+     - TRIM has no default
+     - Undriven pins leave the switch gates floating.
+     - minor
+     - The README and the port table say that every TRIM pin must be driven to a rail.
+     - Reading.

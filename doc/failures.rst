@@ -81,3 +81,42 @@ In scratch decks of the output block alone, which are not kept, with the RC filt
 delay of the output block alone was 390 to 510 ns at 1.71 V. An inverter now drives the filter, so the
 filter node rises when the rail is lost and the nfet side of the Schmitt trigger decides the reset edge
 near half the supply. The delay fell to 241 ns at slow_cold.
+
+Hold released by a lagging reference on fast ramps
+--------------------------------------------------
+
+The first hold that sensed a pfet_01v8_lvt drop in series with an nfet threshold released early on
+power-up ramps of a few microseconds, because its 7.2 Mohm reference string lags the rail and the
+sense node reads a higher supply than there is (scratch decks of the hold block, not kept). A series
+nfet gated by the reference now sits under the detector, so the detector cannot pull its node low
+until the reference has settled, and an 8 fF capacitor lifts the detector node with VDD from 0 V.
+
+Filter node pulled toward "good" by the supply
+----------------------------------------------
+
+With the presets in place, 5 and 10 us power-up ramps at fast_hot released RESET_N twice, the first
+time near 1.0 V (por bench through ``signoff sim`` on the uncommitted circuit). At ff and 105 C the
+hold releases at 0.68 to 0.84 V, and the filter capacitor, returned to VSS, held its node low
+("rail good") while the rail rose. The capacitor now returns to VDD, so the filter node rises with
+the rail and reads "rail low" until the release time has run.
+
+Short deep dip not seen
+-----------------------
+
+The first cut of the new hold dropped the reservoir and kick pfet of the earlier hold. A 0.3 us dip
+from the corner supply to 0.8 V then left RESET_N high throughout at tt (27 C), fast_hot (-40 and
+27 C) and fs_hot (-40 C), because the detector alone takes 0.4 to 0.6 us and the comparator path is
+slower still (recovery bench through ``signoff sim`` on the uncommitted circuit). The fast-drop path
+was put back. It fires only on drops of about one pfet threshold faster than 0.5 us, so it leaves
+the 50 ns dip to 1.5 V alone.
+
+Preset cut short at low supply
+------------------------------
+
+With the fast-drop path back, a 0.3 us dip to 1.0 V at fs_hot and -40 C released RESET_N twice, the
+first time at 1.35 V on the return edge (recovery bench, same run). The kick held the hold for only
+0.2 us, and in that time the pfet_01v8 that presets the filter node, with 1.0 V on its gate at
+-40 C, could not lift the node from the -0.3 V to which the falling supply had pushed it. When the
+hold ended the Schmitt trigger read "good" at once. The preset device is now a pfet_01v8_lvt of
+1/1, which fills the node within 0.15 us at 1.0 V and -40 C, and every dip of the recovery rows then
+released exactly once.

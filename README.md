@@ -2,7 +2,7 @@
 
 BOORA is a brown-out and power-on reset monitor for the 1.8 V core rail of an optical-link transceiver,
 built on SKY130. It holds RESET_N low while the rail is below a falling trip of 1.60 V and releases it
-about 30 mV higher. The trip is set by a bandgap comparator that senses the divided rail directly: two
+about 33 mV higher. The trip is set by a bandgap comparator that senses the divided rail directly: two
 res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio, and an nfet_01v8_lvt pair
 resolves the difference of the branch nodes. There is no separate reference that must start first. A
 MOS-threshold hold keeps RESET_N low from 0.8 V until the comparator is valid, and an RC deglitch with a
@@ -13,14 +13,27 @@ Schmitt trigger drives the output.
                  |
  VDD --+---------v--+ vdiv +--------------+ a, b +-----------+ o1 +---------+ ok +---------------+
        |  divider   |----->| branch R and |----->| LVT pair, |--->| stage 2 |--->| RC deglitch,  |--> RESET_N
-       | trim, hyst |      | 1:12 PNP     |      | LVT mirror|    | PMOS CS |    | Schmitt, drive|
-       +-----^------+      +--------------+      +-----^-----+    +----^----+    +-------^-------+
-             | uv (rail below the trip)             tail |          load |              | hold
-             +--------------------------------------------------------------+   +------+------+
-                                                  +----+---------------+----+   | MOS-Vth hold|
-                                                  | bias                    |   +-------------+
-                                                  +-------------------------+
+       | trim, hyst |      | 1:12 PNP     |      | LVT mirror|    | PMOS CS |    | release timer,|
+       +-----^------+      +--------------+      +-----^-----+    +--^---^--+    | Schmitt, drive|
+             | uv (rail below the trip, or not yet released)  tail |     |   |     +---^-------^---+
+             +-----------------------------------------------------|-----+   |         |       |
+                                                  +----------------+----+    +---------+ hold  | released
+                                                  | bias                |    | MOS-Vth hold    |
+                                                  +---------------------+    +-----------------+
 ```
+
+## Release
+
+RESET_N is asserted within 2 us of the rail falling below the trip, and released only after the
+comparator has read a good rail for a release time of 3 to 8 us. While the hold is asserted (supply
+below about 1.0 to 1.36 V, depending on process and temperature), stage 2 holds ok low and uv high,
+and the output block presets its filter node and Schmitt trigger to "rail low". A release therefore
+needs the comparator to switch actively at the rising trip, and RESET_N rises exactly once after every
+power-up and every brown-out, with the rail above the rising trip. A rail that returns inside the
+hysteresis band (for example to 1.615 V) is not released. The hold senses a pfet_01v8_lvt drop in
+series with an nfet_01v8 threshold, so it follows both device types, as the comparator's lowest valid
+supply does. A fast-drop path asserts the hold at once on steps of about 1 V, and the detector alone
+asserts it within 1.5 us of slower falls.
 
 ## Ports
 
@@ -28,12 +41,29 @@ Schmitt trigger drives the output.
 |---|---|---|
 | VDD | supply | Monitored 1.8 V rail, which also powers the monitor (0 to 1.98 V) |
 | VSS | ground | Substrate and ground |
-| TRIM3 to TRIM0 | input | Two's-complement trip trim, 8 mV a step, 0000 untrimmed; CMOS levels of VDD, held static |
+| TRIM3 to TRIM0 | input | Two's-complement trip trim, 8 mV a step, 0000 untrimmed; CMOS levels of VDD, held static, every pin driven |
 | RESET_N | output | Active-low reset, push-pull from VDD, valid from VDD = 0.8 V |
 
-TRIM moves the falling trip by 8 mV a code, from -64 mV (1000) to +56 mV (0111). TRIM must come from
-fuses or a register that RESET_N does not clear, because a code that changes at the release can pull
-the trip above the rail and start a reset loop.
+TRIM moves the falling trip by 8 mV a code, from -64 mV (1000) to +56 mV (0111). Every TRIM pin must be
+driven to VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch
+half on. TRIM must come from fuses or a register that RESET_N does not clear, because a code that
+changes at the release can pull the trip above the rail and start a reset loop.
+
+## Layout
+
+The core (branch resistors, PNP array, pair, mirror and tail) is drawn by `layout/boora_core.py`, a
+short klayout.db script, and `make layout` writes build/layout/boora_core.gds. The kit's
+pnp_05v5_W3p40L3p40 cells form a 5 x 5 array with Q1 in the centre, the twelve Q12 units around it
+and dummies on the rim. The 52 resistor units are interleaved with R2 in the middle and a dummy at
+each end, the pair is placed as dummy, A, B, B, A, dummy, and substrate and n-well rings guard each
+group. The core measures 110 x 138 um. `signoff/boora_core.toml` checks it with DRC (KLayout and
+Magic), LVS (netgen) and the falling trip of the monitor with the extracted core, and every row of
+`signoff/boora.toml` simulates the extracted core.
+
+![Core layout](doc/layout_core.png)
+
+The picture is written by `klayout -zz -r layout/plot_core.py` from the GDS. The other blocks are
+not drawn yet.
 
 ## Results
 
