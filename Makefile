@@ -38,7 +38,7 @@ typical:
 
 # trip bench at half the crossing rate, to show the lag of the trip measurement
 rate-check:
-	signoff sim $(CONFIG) trip --corner tt --at rate=0.025
+	signoff sim $(CONFIG) trip --corner tt --samples 0 --at rate=0.025
 
 # step response of a part whose trip lies near 1.54 V (code 1000) at slow_cold
 step-worst:

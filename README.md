@@ -94,8 +94,8 @@ The table below is copied from `build/signoff/boora/spec/table.md` of `signoff r
 
 ## Using it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the
-`signoff` tool, which runs every bench over the corners and mismatch samples and judges each figure
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the
+klayout package, Magic and netgen (for the core's DRC, LVS and extraction), and the `signoff` tool, which runs every bench over the corners and mismatch samples and judges each figure
 against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
 in `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
 
@@ -103,21 +103,27 @@ Simulate the whole monitor at the typical corner (power-up, brown-outs, recovery
 
     make typical
 
-Run the tests (pytest, then `signoff run` on every configuration in `signoff/`, then the open items):
+Run the tests (pytest, then the core layout, then `signoff run` on every configuration in `signoff/`,
+then the open items):
 
     make test
 
-`make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. `make rate-check` repeats the
-trip bench at half the crossing rate, and `make step-worst` runs the step bench on a part trimmed to a
-1.54 V trip at slow_cold. `.ci/run` installs the packages and runs `make test`.
+`make test` takes about 40 minutes on 8 cores, most of it in the mismatch samples of the trip and
+power-on benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Three longer
+or narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
+`make rate-check` repeats the trip bench at half the crossing rate, `make step-worst` runs the step
+bench on a part trimmed to a 1.54 V trip at slow_cold, and `make crossings` runs the benches at the
+crossings of process, supply, temperature and passives that lie beyond the locked corners
+(benches/crossings.toml). `.ci/run` installs the packages and runs `make test`.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/boora.spice |
-| benches/ | ngspice testbenches (trip, por, step, dip, iq, function) and the common testbench parts |
-| boora/ | The trim search, run by signoff as the trim bench |
-| signoff/ | The sign-off configuration, the locked limits and the list of open items |
+| benches/ | ngspice testbenches (trip, por, step, recovery, dip, iq, function), the common testbench parts and the crossing corners |
+| boora/ | The trim search, run by signoff as the trim and trim_part benches |
+| layout/ | The klayout.db script of the core and the script of its picture |
+| signoff/ | The sign-off configurations of the monitor and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | The design review and the design failures |
+| doc/ | The design review, the design failures, the recorded runs and the layout picture |
