@@ -85,6 +85,12 @@ xm2_2 o1 b tail VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.5
 xmp1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp2 o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* clamp o1 one lvt threshold below d1
+* In the good state o1 would fall to the tail node, 0.65 V below the stage-2 switching level, and the
+* reset would wait for the slew back. d1 sits at that level, so o1 now starts within about 0.3 V of it.
+* At balance o1 equals d1 and the clamp is off.
+xmc d1 d1 o1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at half the tail
+
 * tail, three bias units (1.5 uA at 1.8 V, tt)
 xmt_1 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt_2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -263,7 +263,7 @@ N_X0 = N_LEFT + 1.5
 PAIR = [(25, 4, "VSS", "VSS", "VSS"), (25, 4, "tail", "a", "d1"), (25, 4, "tail", "b", "o1"),
         (25, 4, "tail", "b", "o1"), (25, 4, "tail", "a", "d1"), (25, 4, "VSS", "VSS", "VSS"),
         (4, 4, "VSS", "nbias", "tail"), (4, 4, "VSS", "nbias", "tail"), (4, 4, "VSS", "nbias", "tail"),
-        (4, 4, "VSS", "VSS", "VSS")]
+        (4, 4, "VSS", "VSS", "VSS"), (4, 1, "o1", "d1", "d1")]
 N_GAP = 1.4
 N_WIDTH = sum(0.58 + w[1] + N_GAP for w in PAIR) - N_GAP
 N_RIGHT = N_X0 + N_WIDTH + 1.5
@@ -323,7 +323,7 @@ N_Y0 = PR[1] + 5.0
 n_bottom, n_top, n_gaps = mos_row(N_X0, N_Y0, PAIR, "n", N_GAP)
 n_tracks_bottom = channel(n_bottom, {"d1": [X_D1], "o1": [X_O1], "VSS": [N_RIGHT - 0.205, X_VSS_RIGHT]},
                           N_Y0 - 1.0, -0.8)
-n_tracks_top = channel(n_top, {"a": [X_A], "b": [X_B], "nbias": [X_PORT], "VSS": [N_RIGHT - 0.205]},
+n_tracks_top = channel(n_top, {"a": [X_A], "b": [X_B], "d1": [X_D1], "nbias": [X_PORT], "VSS": [N_RIGHT - 0.205]},
                        N_Y0 + 25 + 1.2, 0.8)
 NR = (N_LEFT, min(n_tracks_bottom.values()) - 1.0, N_RIGHT, max(n_tracks_top.values()) + 1.0)
 ring(*NR, "p")
@@ -355,7 +355,7 @@ via1(M_RIGHT - 0.205, m_tracks_bottom["VDD"])
 # join the blocks with met3 risers
 for x, net, ys in ((X_A, "a", [tracks_top["a"], y_pnp_a, n_tracks_top["a"]]),
                    (X_B, "b", [tracks_top["b"], n_tracks_top["b"]]),
-                   (X_D1, "d1", [n_tracks_bottom["d1"], m_tracks_bottom["d1"], m_tracks_top["d1"]]),
+                   (X_D1, "d1", [n_tracks_bottom["d1"], n_tracks_top["d1"], m_tracks_bottom["d1"], m_tracks_top["d1"]]),
                    (X_O1, "o1", [n_tracks_bottom["o1"], m_tracks_bottom["o1"]]),
                    (X_VSS_RIGHT, "VSS", [tracks_top["VSS"], n_tracks_bottom["VSS"]])):
     riser(x, min(ys), max(ys))
