@@ -120,3 +120,28 @@ first time at 1.35 V on the return edge (recovery bench, same run). The kick hel
 hold ended the Schmitt trigger read "good" at once. The preset device is now a pfet_01v8_lvt of
 1/1, which fills the node within 0.15 us at 1.0 V and -40 C, and every dip of the recovery rows then
 released exactly once.
+
+Reset slowed by the extracted core
+----------------------------------
+
+With the core drawn and extracted, ``make step-worst`` (a part trimmed to a 1.54 V trip, 100 ns step
+to 1.5 V at slow_cold) read 2.07 us at 105 C on commit 9b804fe, against 1.52 us on its schematic.
+Magic gives o1 25.7 fF of wiring and d1 48.9 fF. Adding these to the schematic one node at a time
+showed that o1 alone costs 0.28 us, because in the good state o1 rested on the tail node, 0.65 V below
+the switching level of stage 2, and the pair, which sees only a few millivolts at that part, had to
+slew it back (scratch copies of the core with added capacitors, not kept). Raising the bias current by
+a third saved only 0.19 us. An nfet_01v8_lvt of 4/1 from d1 to o1 now holds o1 within one threshold of
+d1, which sits at the switching level, and is off at balance. The falling trips at fast_hot and
+slow_cold moved by less than 0.1 mV, and on commit 6531102 the same run reads 1.60 us extracted and
+1.32 us on the schematic.
+
+Kick fired by a shallow dip
+---------------------------
+
+``make crossings`` on commit 6531102 found RESET_N pulled to 0 V by a 50 ns dip from 1.8 V to 1.5 V at
+ff, 105 C with high resistors and capacitors (stretch row dip_rejection). At that corner the
+reservoir rests 80 mV below VDD and the lvt kick pfet, 2/0.5, conducted enough at 0.22 V of
+source-gate voltage to lift the detector node past the low trip point of the release inverter. The
+kick is now 0.5/1, a sixteenth of the former W/L. With it, the dip bench at ff_passives_high,
+fast_hot and ff_hot_low and the 0.3 us dips of the recovery bench at all five corners passed, as did
+the step and por benches (scratch copy of the project, not kept).

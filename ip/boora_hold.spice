@@ -56,7 +56,7 @@ XRreservoir2 feed1 feed2 VSS sky130_fd_pr__res_high_po w=0.35 l=450
 XRreservoir3 feed2 feed3 VSS sky130_fd_pr__res_high_po w=0.35 l=450
 XRreservoir4 feed3 reservoir VSS sky130_fd_pr__res_high_po w=0.35 l=450
 XCreservoir reservoir VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.29 pF
-XMkick detect VDD reservoir reservoir sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short lvt, fires on a 1 V drop at ss, -40 C
+XMkick detect VDD reservoir reservoir sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt, fires on a 1 V drop at ss, -40 C; weak, so a 0.3 V dip at ff, 105 C does not
 
 * buffer to hold
 XMrelease_n release detect VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, low trip point, so a slow rise of detect is seen early
@@ -65,11 +65,11 @@ XMhold_n hold release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=
 XMhold_p hold release VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so hold reaches VDD at 0.8 V, ss, -40 C, into 20 fF of gates
 
 * estimated wire loads
-Cw_sense sense VSS 2f $ estimated wire load
-Cw_pbias pbias VSS 1f $ estimated wire load
-Cw_detect detect VSS 2f $ estimated wire load
-Cw_release release VSS 1f $ estimated wire load
-Cw_reservoir reservoir VSS 2f $ estimated wire load
-Cw_hold hold VSS 5f $ estimated wire load, route to boora_output
+Cw_sense sense VSS 2f
+Cw_pbias pbias VSS 1f
+Cw_detect detect VSS 2f
+Cw_release release VSS 1f
+Cw_reservoir reservoir VSS 2f
+Cw_hold hold VSS 5f $ route to boora_output
 
 .ends boora_hold

@@ -53,12 +53,12 @@ changes at the release can pull the trip above the rail and start a reset loop.
 
 The core (branch resistors, PNP array, pair, mirror and tail) is drawn by `layout/boora_core.py`, a
 short klayout.db script, and `make layout` writes build/layout/boora_core.gds. The kit's
-pnp_05v5_W3p40L3p40 cells form a 5 x 5 array with Q1 in the centre, the twelve Q12 units around it
-and dummies on the rim. The 52 resistor units are interleaved with R2 in the middle and a dummy at
-each end, the pair is placed as dummy, A, B, B, A, dummy, and substrate and n-well rings guard each
-group. The core measures 110 x 138 um. `signoff/boora_core.toml` checks it with DRC (KLayout and
-Magic), LVS (netgen) and the falling trip of the monitor with the extracted core, and every row of
-`signoff/boora.toml` simulates the extracted core.
+pnp_05v5_W3p40L3p40 cells form a 5 x 5 array with Q1 in the centre, the twelve Q12 units around it and
+dummies on the rim. The 52 resistor units are interleaved with R2 in the middle and a dummy at each end,
+the pair is placed as dummy, A, B, B, A, dummy, followed by the tail, its dummy and the o1 clamp, and
+substrate and n-well rings guard each group. The core measures 112 x 138 um. `signoff/boora_core.toml`
+checks it with DRC (KLayout and Magic), LVS (netgen) and the falling trip of the monitor with the
+extracted core, and every row of `signoff/boora.toml` simulates the extracted core.
 
 ![Core layout](doc/layout_core.png)
 
@@ -68,7 +68,7 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-on commit 3976e94. The core is simulated as its drawn layout, extracted by Magic with its capacitance,
+on commit 6531102. The core is simulated as its drawn layout, extracted by Magic with its capacitance,
 and the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads, which
 signoff reports as "on the schematic". The Where column names the corner, temperature and other
 conditions of the worst case. The Verilog-A model that `model_trip` needs is not built, so that row is
@@ -77,48 +77,49 @@ not measured and stands in `signoff/pending`.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.591 | V | fast_hot temp=-40 | 1.591 | 1.604 | met on the schematic |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.5674 | V | sf_cold temp=-40, 3sigma of 30 samples | 1.5674 | 1.6304 | met on the schematic |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 14.829 | mV | sf_cold | 14.302 | 14.829 | met on the schematic |
-| Trimmed window of +/-10 mV | at most 10 | 14.829 | mV | sf_cold | 14.302 | 14.829 | missed on the schematic (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 36.287 | mV | slow_cold temp=105 trim=7 | 30.584 | 36.287 | met on the schematic |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.5639 | V | fast_hot temp=-40, 3sigma of 30 samples | 1.5639 | 1.6356 | met on the schematic |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 14.851 | mV | sf_cold | 14.376 | 14.851 | met on the schematic |
+| Trimmed window of +/-10 mV | at most 10 | 14.851 | mV | sf_cold | 14.376 | 14.851 | missed on the schematic (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 36.257 | mV | slow_cold temp=105 trim=0 | 30.492 | 36.257 | met on the schematic |
 | Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6386 | V | slow_cold temp=65 | 1.6216 | 1.6386 | met on the schematic |
-| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6655 | V | slow_cold temp=105, 3sigma of 30 samples | 1.5976 | 1.6655 | met on the schematic |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00062193 | V | sf_cold ramp=1m temp=-40 | 7.0483e-08 | 0.00062193 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.0006116 | V | slow_cold ramp=1m sample 10 | 3.6951e-08 | 0.0006116 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.3517 | us | slow_cold temp=105 | 0.853 | 1.3517 | met on the schematic |
+| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6709 | V | slow_cold temp=105, 3sigma of 30 samples | 1.5938 | 1.6709 | met on the schematic |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00062193 | V | sf_cold ramp=1m temp=-40 | 7.0484e-08 | 0.00062193 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00068301 | V | tt ramp=1m sample 11 | 2.7337e-08 | 0.00068301 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0952 | us | slow_cold temp=-40 | 0.6551 | 1.0952 | met on the schematic |
 | Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | tt temp=105 | 1.4999 | 1.5 | met on the schematic (stretch) |
-| Quiescent current at 1.8 V, typical | at most 10 | 8.1307 | uA | tt | 8.1307 | 8.1307 | met on the schematic |
+| Quiescent current at 1.8 V, typical | at most 10 | 8.1306 | uA | tt | 8.1306 | 8.1306 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
 | Model falling trip against the transistors | at most 5 |  | mV |  |  |  | not measured |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
 | Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 0.0013395 | V | fs_hot ramp=1u temp=105 | 3.7572e-06 | 0.0013395 | met on the schematic |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 9.177 | mV | fast_hot ramp=1m temp=-40 | 9.177 | 358.11 | met on the schematic |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 9.15 | mV | fast_hot ramp=1m temp=27 | 9.15 | 358.22 | met on the schematic |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met on the schematic |
-| Hold release above the lowest supply at which the comparator is valid | at least 100 | 205.35 | mV | fast_hot temp=-40 | 205.35 | 507.08 | met on the schematic |
-| Hold release above the lowest valid supply, in every mismatch sample | at least 100 | 149.85 | mV | sf_cold ramp=10u sample 22 | 149.85 | 504.68 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 1.1588 | us | slow_cold low=1.45 temp=105 | 0.0481 | 1.1588 | met on the schematic |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.9941 | us | slow_cold edge=3u low=0.8 temp=105 | 0.4101 | 0.9941 | met on the schematic |
+| Hold release above the lowest supply at which the comparator is valid | at least 100 | 205.3 | mV | fast_hot temp=-40 | 205.3 | 507.08 | met on the schematic |
+| Hold release above the lowest valid supply, in every mismatch sample | at least 100 | 132.65 | mV | sf_cold ramp=10u sample 13 | 132.65 | 498.77 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.9536 | us | slow_cold low=1.45 temp=-40 | 0.0482 | 0.9536 | met on the schematic |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.9011 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.409 | 0.9011 | met on the schematic |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=2u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=0.8 temp=105 | 1.7099 | 1.9799 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
-| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 12.085 | mV | sf_cold sample 7 | 2.8247 | 12.085 | met on the schematic |
+| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8248 | mV | slow_cold sample 7 | 2.3489 | 9.8248 | met on the schematic |
 
-`signoff run signoff/boora_core.toml` on commit 9b804fe (the same circuit) passes DRC, LVS and the
+`signoff run signoff/boora_core.toml` on commit 6531102 passes DRC, LVS and the
 falling trip of the monitor with the extracted core at three corners and -40, 27 and 105 C, and ends
 SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.5909 | V | fast_hot temp=-40 | 1.5909 | 1.604 | met |
+| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.591 | V | fast_hot temp=-40 | 1.591 | 1.604 | met |
 
 ## Using it
 
 You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the
-klayout package, Magic and netgen (for the core's DRC, LVS and extraction), and the `signoff` tool, which runs every bench over the corners and mismatch samples and judges each figure
-against the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
-in `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
+klayout package, Magic and netgen (for the core's DRC, LVS and extraction), and the `signoff` tool,
+which runs every bench over the corners and mismatch samples and judges each figure against the locked
+limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
+`signoff/pending`, a clean run ends `SIGNOFF OPEN`.
 
 Simulate the whole monitor at the typical corner (power-up, brown-outs, recovery and power-down):
 
@@ -129,7 +130,7 @@ then the open items):
 
     make test
 
-`make test` takes about 40 minutes on 8 cores, most of it in the mismatch samples of the trip and
+`make test` takes about 30 minutes on 8 cores, most of it in the mismatch samples of the trip and
 power-on benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Three longer
 or narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make step-worst` runs the step
