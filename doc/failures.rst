@@ -142,6 +142,6 @@ Kick fired by a shallow dip
 ff, 105 C with high resistors and capacitors (stretch row dip_rejection). At that corner the
 reservoir rests 80 mV below VDD and the lvt kick pfet, 2/0.5, conducted enough at 0.22 V of
 source-gate voltage to lift the detector node past the low trip point of the release inverter. The
-kick is now 0.5/1, a sixteenth of the former W/L. With it, the dip bench at ff_passives_high,
+kick is now 0.5/1, an eighth of the former W/L. With it, the dip bench at ff_passives_high,
 fast_hot and ff_hot_low and the 0.3 us dips of the recovery bench at all five corners passed, as did
 the step and por benches (scratch copy of the project, not kept).

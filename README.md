@@ -25,15 +25,19 @@ Schmitt trigger drives the output.
 ## Release
 
 RESET_N is asserted within 2 us of the rail falling below the trip, and released only after the
-comparator has read a good rail for a release time of 3 to 8 us. While the hold is asserted (supply
-below about 1.0 to 1.36 V, depending on process and temperature), stage 2 holds ok low and uv high,
-and the output block presets its filter node and Schmitt trigger to "rail low". A release therefore
-needs the comparator to switch actively at the rising trip, and RESET_N rises exactly once after every
-power-up and every brown-out, with the rail above the rising trip. A rail that returns inside the
-hysteresis band (for example to 1.615 V) is not released. The hold senses a pfet_01v8_lvt drop in
-series with an nfet_01v8 threshold, so it follows both device types, as the comparator's lowest valid
-supply does. A fast-drop path asserts the hold at once on steps of about 1 V, and the detector alone
-asserts it within 1.5 us of slower falls.
+comparator has read a good rail for a release time of a few microseconds. While the hold is asserted (supply
+below V_hold, which lies between 0.66 V at fs_hot and 105 C and 1.36 V at sf_cold and -40 C in the run
+of the Results section), stage 2 holds ok low and uv high, and the output block presets its filter node
+and Schmitt trigger to "rail low". A release therefore needs the comparator to switch actively at the
+rising trip, and RESET_N rises exactly once after every power-up and every brown-out, with the rail
+above the rising trip. A rail that returns inside the hysteresis band (for example to 1.615 V) is not
+released. The hold senses a pfet_01v8_lvt drop in series with an nfet_01v8 threshold, so it follows both
+device types, as the comparator's lowest valid supply does. Where V_hold lies below 0.8 V, the
+comparator is valid from about 0.4 V and keeps RESET_N low by itself. A fast-drop path asserts the hold
+at once on steps of about 1 V. On slower falls the detector alone asserts it within 1.5 us of the rail
+passing 1.54 V, except on 3 us falls that end within about 150 mV below V_hold, where scratch decks of
+the hold block (not kept) measured up to 1.73 us. The comparator is valid at those levels and asserts
+RESET_N first, within 0.9 us in the run of the Results section.
 
 ## Ports
 
@@ -68,46 +72,45 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-on commit 6531102. The core is simulated as its drawn layout, extracted by Magic with its capacitance,
-and the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads, which
-signoff reports as "on the schematic". The Where column names the corner, temperature and other
-conditions of the worst case. The Verilog-A model that `model_trip` needs is not built, so that row is
-not measured and stands in `signoff/pending`.
+in `.ci/run` on a clean clone of commit cb70ce2. The core is simulated as its drawn layout, extracted by
+Magic with its capacitance, and the divider, bias, stage 2, hold and output blocks as schematics with
+estimated wire loads, which signoff reports as "on the schematic". The Where column names the corner,
+temperature and other conditions of the worst case. The Verilog-A model that `model_trip` needs is not
+built, so that row is not measured and stands in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.591 | V | fast_hot temp=-40 | 1.591 | 1.604 | met on the schematic |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.5639 | V | fast_hot temp=-40, 3sigma of 30 samples | 1.5639 | 1.6356 | met on the schematic |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 14.851 | mV | sf_cold | 14.376 | 14.851 | met on the schematic |
-| Trimmed window of +/-10 mV | at most 10 | 14.851 | mV | sf_cold | 14.376 | 14.851 | missed on the schematic (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 36.257 | mV | slow_cold temp=105 trim=0 | 30.492 | 36.257 | met on the schematic |
-| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6386 | V | slow_cold temp=65 | 1.6216 | 1.6386 | met on the schematic |
-| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6709 | V | slow_cold temp=105, 3sigma of 30 samples | 1.5938 | 1.6709 | met on the schematic |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00062193 | V | sf_cold ramp=1m temp=-40 | 7.0484e-08 | 0.00062193 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00068301 | V | tt ramp=1m sample 11 | 2.7337e-08 | 0.00068301 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0952 | us | slow_cold temp=-40 | 0.6551 | 1.0952 | met on the schematic |
-| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | tt temp=105 | 1.4999 | 1.5 | met on the schematic (stretch) |
-| Quiescent current at 1.8 V, typical | at most 10 | 8.1306 | uA | tt | 8.1306 | 8.1306 | met on the schematic |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.564 | V | fast_hot temp=-40, 3sigma of 30 samples | 1.564 | 1.6356 | met on the schematic |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 14.86 | mV | sf_cold | 14.377 | 14.86 | met on the schematic |
+| Trimmed window of +/-10 mV | at most 10 | 14.86 | mV | sf_cold | 14.377 | 14.86 | missed on the schematic (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 36.347 | mV | slow_cold temp=105 trim=7 | 30.509 | 36.347 | met on the schematic |
+| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6385 | V | slow_cold temp=65 | 1.6215 | 1.6385 | met on the schematic |
+| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.671 | V | slow_cold temp=105, 3sigma of 30 samples | 1.5938 | 1.671 | met on the schematic |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055348 | V | sf_cold ramp=1m temp=27 | 1.2035e-07 | 0.00055348 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00062244 | V | tt ramp=1m sample 10 | 2.7777e-08 | 0.00062244 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0944 | us | slow_cold temp=-40 | 0.6544 | 1.0944 | met on the schematic |
+| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | fs_hot temp=-40 | 1.4999 | 1.5 | met on the schematic (stretch) |
+| Quiescent current at 1.8 V, typical | at most 10 | 8.1301 | uA | tt | 8.1301 | 8.1301 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
 | Model falling trip against the transistors | at most 5 |  | mV |  |  |  | not measured |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 0.0013395 | V | fs_hot ramp=1u temp=105 | 3.7572e-06 | 0.0013395 | met on the schematic |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 9.15 | mV | fast_hot ramp=1m temp=27 | 9.15 | 358.22 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.536e-05 | V | fs_hot ramp=1u temp=105 | 3.7572e-06 | 3.536e-05 | met on the schematic |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 9.494 | mV | fast_hot ramp=1m temp=105 | 9.494 | 358.22 | met on the schematic |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met on the schematic |
-| Hold release above the lowest supply at which the comparator is valid | at least 100 | 205.3 | mV | fast_hot temp=-40 | 205.3 | 507.08 | met on the schematic |
-| Hold release above the lowest valid supply, in every mismatch sample | at least 100 | 132.65 | mV | sf_cold ramp=10u sample 13 | 132.65 | 498.77 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.9536 | us | slow_cold low=1.45 temp=-40 | 0.0482 | 0.9536 | met on the schematic |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.9011 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.409 | 0.9011 | met on the schematic |
+| Hold release above the lowest supply at which the comparator is valid | at least 100 | 201.07 | mV | fast_hot temp=27 | 201.07 | 499.56 | met on the schematic |
+| Hold release above the lowest valid supply, in every mismatch sample | at least 100 | 132.54 | mV | sf_cold ramp=10u sample 13 | 132.54 | 498.76 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.9544 | us | slow_cold low=1.45 temp=-40 | 0.0773 | 0.9544 | met on the schematic |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.9003 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.4065 | 0.9003 | met on the schematic |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=0.8 temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
 | Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8248 | mV | slow_cold sample 7 | 2.3489 | 9.8248 | met on the schematic |
 
-`signoff run signoff/boora_core.toml` on commit 6531102 passes DRC, LVS and the
-falling trip of the monitor with the extracted core at three corners and -40, 27 and 105 C, and ends
-SIGNOFF PASS:
+`signoff run signoff/boora_core.toml` in the same run passes DRC, LVS and the falling trip of the
+monitor with the extracted core at three corners and -40, 27 and 105 C, and ends SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
