@@ -301,9 +301,13 @@ def check_grid(trips):
     if missing:
         listed = ", ".join(f"code {code} at {temp} C" for code, temp in missing[:4])
         raise SearchError(f"{len(missing)} trips are missing ({listed})")
-    for key, value in trips.items():
-        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-            raise SearchError(f"trip for code {key[0]} at {key[1]} C is not a number: {value!r}")
+    for (code, temp), value in trips.items():
+        check_trip(code, temp, value)
+
+
+def check_trip(code, temp, value):
+    if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+        raise SearchError(f"trip for code {code} at {temp} C is not a number: {value!r}")
 
 
 def trim_figures(trips):
@@ -353,9 +357,7 @@ def part_error_mv(trips, code):
     if missing:
         raise SearchError(f"no trip for code {code} at {missing[0]} C")
     for temp in TEMPERATURES:
-        value = trips[code, temp]
-        if not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
-            raise SearchError(f"trip for code {code} at {temp} C is not a number: {value!r}")
+        check_trip(code, temp, trips[code, temp])
     return float(max(abs(trips[code, temp] - TARGET_V) for temp in TEMPERATURES) * 1e3)
 
 
