@@ -4,7 +4,7 @@ CONFIG := signoff/boora.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all test pytest layout signoff sim typical rate-check step-worst crossings pending clean
+.PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings pending clean
 
 all: test
 
@@ -12,12 +12,19 @@ all: test
 pytest:
 	python3 -m pytest -v tests
 
+# Verilog-A model
+model: build/model/boora.osdi
+
+build/model/boora.osdi: model/boora.va
+	mkdir -p build/model
+	openvaf model/boora.va -o $@
+
 # drawn core
 layout:
 	python3 layout/boora_core.py build/layout/boora_core.gds
 
 # every configuration under signoff/, then the open items
-signoff: layout
+signoff: model layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
