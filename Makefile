@@ -4,7 +4,8 @@ CONFIG := signoff/boora.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings pending clean
+.PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings model-fit ramp-rate yield \
+	dvbe plots pending clean
 
 all: test
 
@@ -55,6 +56,30 @@ step-worst:
 crossings:
 	signoff sim benches/crossings.toml trip por step recovery dip iq function --samples 0 \
 	  --corner slow_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings
+
+# model fitted at every corner, from block runs on the drawn core
+ALL_CORNERS := tt,slow_cold,fast_hot,sf_cold,fs_hot
+RUN ?= build/signoff/boora
+
+model-fit: model layout
+	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) --samples 0 --out build/model-fit
+
+# trip against supply ramp rate, model and transistors
+ramp-rate: model-fit
+	python3 -m boora.records ramp-rate --run build/model-fit --out build/records
+
+# thousand-sample yield of the model, spread from the mismatch rows of a sign-off run
+yield: model-fit
+	python3 -m boora.records yield --run build/model-fit --values $(RUN)/spec/values.csv --out build/records
+
+# dVBE slope of the core's own PNPs
+dvbe: layout
+	signoff sim $(CONFIG) dvbe --corner $(ALL_CORNERS) --samples 0 --out build/dvbe
+
+# datasheet plots from a sign-off run, the records and the waveform bench
+plots: model layout
+	signoff sim benches/plots.toml wave --corner tt --samples 0 --out build/plots/wave
+	python3 doc/plots.py --run $(RUN) --records build/records --wave build/plots/wave/spec/wave/tt --out doc
 
 pending:
 	@cat signoff/pending
