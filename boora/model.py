@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +47,7 @@ HOLD_RAMP_S = 1500e-6
 HOLD_TOP_V = 1.50
 
 MODEL_NAME = "boora_fitted"
+RISING_MARK = "* rising run"
 SIMULATOR = ("ngspice", "-b")
 
 
@@ -521,9 +523,17 @@ def model_card(params):
 # Trip bench
 
 def trip_deck(header, netlist, monitor, osdi=None):
-    """The trip bench as it stands, with the corner's models and cells and a given monitor."""
+    """The falling run of the trip bench as it stands, with the corner's models and cells and a given monitor."""
     text = TRIP_BENCH.read_text()
     lines = text.splitlines()
+
+    # Stop before the rising run. It adds nothing here, and a monitor with a wiring fault can
+    # chatter through it for minutes.
+    marks = [index for index, line in enumerate(lines) if line.lower().startswith(RISING_MARK)]
+    if len(marks) != 1:
+        raise FitError(f"the trip bench holds {len(marks)} lines starting '{RISING_MARK}', not one")
+    lines = lines[:marks[0]] + ["quit", ".endc", ".end"]
+
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".include ip/boora.spice":
@@ -540,12 +550,17 @@ def trip_deck(header, netlist, monitor, osdi=None):
 
 
 def trip_runs(header, netlist, folder, monitor, name, osdi=None):
-    trips = {}
-    for temp in CHECK_TEMPERATURES:
+    """Falling trips at each check temperature, the runs side by side, one ngspice thread each."""
+    def run(temp):
         header_file = header_at(header, temp, folder)
         log = simulate(trip_deck(header_file, netlist, monitor, osdi), folder, f"{name}_t{temp}")
-        trips[temp] = read_measure(log, "fall_v")
-        progress(f"{name}: falling trip {trips[temp]:.4f} V at {temp} C")
+        return temp, read_measure(log, "fall_v")
+
+    trips = {}
+    with ThreadPoolExecutor(max_workers=len(CHECK_TEMPERATURES)) as pool:
+        for temp, trip in pool.map(run, CHECK_TEMPERATURES):
+            trips[temp] = trip
+            progress(f"{name}: falling trip {trip:.4f} V at {temp} C")
     return trips
 
 

@@ -145,3 +145,23 @@ source-gate voltage to lift the detector node past the low trip point of the rel
 kick is now 0.5/1, an eighth of the former W/L. With it, the dip bench at ff_passives_high,
 fast_hot and ff_hot_low and the 0.3 us dips of the recovery bench at all five corners passed, as did
 the step and por benches (scratch copy of the project, not kept).
+
+Model bench slowed by the simulator's compatibility mode
+---------------------------------------------------------
+
+The first model bench swept the core input of the comparator block in 0.1 mV steps, 4500 points at
+each of nine temperatures. Run by hand it took 7 s, and under ``signoff sim`` 3.5 minutes, so one
+corner took 9.5 minutes. The sign-off tool's spice init sets ``ngbehavior=hsa``, and with it every
+point of a DC sweep costs milliseconds under the kit's models (the same deck took 3 min 40 s by hand
+with that one line added). The comparator is now swept in 2 mV steps, then in 0.1 mV steps over
+8 mV about its crossing, and the divider, which is nearly linear, in 5 mV steps. A corner takes about
+1.5 minutes and the five corners run side by side.
+
+Yield record too large to run
+-----------------------------
+
+The first yield record placed all thousand model samples on one supply in one deck and wrote every
+waveform. Each temperature took 7 minutes and wrote 1.4 GB, because every sample's switching
+forced the time step down for all of them. The samples now run 50 to a deck, four decks at a time,
+with the output kept at the 2 us print step (``.options interp``), and a corner takes about
+30 seconds a temperature.

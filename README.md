@@ -6,7 +6,10 @@ about 33 mV higher. The trip is set by a bandgap comparator that senses the divi
 res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio, and an nfet_01v8_lvt pair
 resolves the difference of the branch nodes. There is no separate reference that must start first. A
 MOS-threshold hold keeps RESET_N low from 0.8 V until the comparator is valid, and an RC deglitch with a
-Schmitt trigger drives the output.
+Schmitt trigger drives the output. BOORA has no logic, so there is no OpenROAD flow and no logic fault.
+
+The datasheet is doc/datasheet.rst: ports, operating conditions, the electrical characteristics of the
+last run, the trim table, the model and how to connect the monitor.
 
 ```
              TRIM[3:0]
@@ -118,8 +121,9 @@ monitor with the extracted core at three corners and -40, 27 and 105 C, and ends
 
 ## Using it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the
-klayout package, Magic and netgen (for the core's DRC, LVS and extraction), and the `signoff` tool,
+You need ngspice 45, OpenVAF (for the Verilog-A model), the sky130A PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, pytest and the klayout package (matplotlib for the plots), Magic and netgen (for
+the core's DRC, LVS and extraction), and the `signoff` tool,
 which runs every bench over the corners and mismatch samples and judges each figure against the locked
 limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending`, a clean run ends `SIGNOFF OPEN`.
@@ -128,18 +132,36 @@ Simulate the whole monitor at the typical corner (power-up, brown-outs, recovery
 
     make typical
 
-Run the tests (pytest, then the core layout, then `signoff run` on every configuration in `signoff/`,
-then the open items):
+Run the tests (pytest, then the model and the core layout, then `signoff run` on every configuration
+in `signoff/`, then the open items):
 
     make test
 
 `make test` takes about 30 minutes on 8 cores, most of it in the mismatch samples of the trip and
-power-on benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Three longer
-or narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
+power-on benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
+narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make step-worst` runs the step
 bench on a part trimmed to a 1.54 V trip at slow_cold, and `make crossings` runs the benches at the
 crossings of process, supply, temperature and passives that lie beyond the locked corners
-(benches/crossings.toml). `.ci/run` installs the packages and runs `make test`.
+(benches/crossings.toml). `make ramp-rate` and `make yield` run the model over supply ramp rates and
+over a thousand drawn parts, `make dvbe` measures the PTAT slope of the core's own PNPs, and
+`make plots` redraws the datasheet's plots from a run. `.ci/run` installs the packages and runs
+`make test`.
+
+## Model
+
+model/boora.va is a Verilog-A model of the whole monitor, compiled by OpenVAF. It has no events: the
+falling trip is a cubic in temperature about 27 C plus the trim step times the code, the hysteresis
+is added by a continuous latch (the lagged supply margin sets a "low" level, and "low" adds the
+hysteresis to the trip), the response is a first-order lag of the margin followed by a delay of four
+equal lags, slower to release than to assert, and RESET_N is held low below the hold threshold. The
+model bench (`python3 -m boora.model`) fits its parameters at each corner from runs of the leaf
+blocks, never from the whole monitor: the comparator's crossing at the core input and its input
+current over temperature, the divider's trip under that current for every code and with the
+hysteresis segment in, the hold's release on a 1 mV/us ramp, and the assertion and release delays of
+the decision and output path after supply steps. It then runs the trip bench's supply sweep on the
+model and on the transistors at -40, 0, 27, 65 and 105 C and prints the largest difference of the
+falling trips as `model.trip_error_mv`.
 
 ## Layout of the project
 
@@ -147,8 +169,9 @@ crossings of process, supply, temperature and passives that lie beyond the locke
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/boora.spice |
 | benches/ | ngspice testbenches (trip, por, step, recovery, dip, iq, function), the common testbench parts and the crossing corners |
-| boora/ | The trim search, run by signoff as the trim and trim_part benches |
+| boora/ | The trim search (trim and trim_part benches), the model fit (model bench), the dVBE measurement (dvbe bench) and the model's long records |
+| model/ | The Verilog-A model, compiled by `make model` into build/model/boora.osdi |
 | layout/ | The klayout.db script of the core and the script of its picture |
 | signoff/ | The sign-off configurations of the monitor and the drawn core, the locked limits and the list of open items |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | The design review, the design failures, the recorded runs and the layout picture |
+| doc/ | The datasheet and its plots with their script, the design review, the design failures and the recorded runs |
