@@ -68,9 +68,9 @@ model-fit: model layout
 ramp-rate: model-fit
 	python3 -m boora.records ramp-rate --run build/model-fit --out build/records
 
-# thousand-sample yield of the model, spread from the mismatch rows of a sign-off run
+# thousand-sample yield of the model, spread from the mismatch samples of a sign-off run
 yield: model-fit
-	python3 -m boora.records yield --run build/model-fit --values $(RUN)/spec/values.csv --out build/records
+	python3 -m boora.records yield --run build/model-fit --mismatch $(RUN) --out build/records
 
 # dVBE slope of the core's own PNPs
 dvbe: layout

@@ -195,7 +195,7 @@ def header_params(header):
 
 
 def simulate(deck_text, folder, name, simulator=SIMULATOR):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     deck = folder / f"{name}.cir"
     deck.write_text(deck_text)
     try:

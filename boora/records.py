@@ -27,6 +27,7 @@ TRIP_HIGH_V = 1.66
 # Yield
 SAMPLES = 1000
 SEED = 1
+MIN_SAMPLES = 10
 CHUNK = 50
 WORKERS = 4
 YIELD_TEMPERATURES = (-40, 27, 105)
@@ -44,7 +45,7 @@ def progress(text):
 # Model runs
 
 def corner_files(run, corner):
-    folder = Path(run) / "spec" / "model" / corner
+    folder = Path(run).resolve() / "spec" / "model" / corner
     files = {name: folder / name for name in ("boora_model.spice", "header.spice", "cells.spice")}
     for path in files.values():
         if not path.is_file():
@@ -145,7 +146,7 @@ def fastest_in_band(trips):
 
 
 def ramp_rate(run, out, corners=CORNERS, osdi=model.MODEL_OSDI):
-    out = Path(out)
+    out = Path(out).resolve()
     rows = []
     for corner in corners:
         files = corner_files(run, corner)
@@ -178,32 +179,36 @@ def ramp_rate(run, out, corners=CORNERS, osdi=model.MODEL_OSDI):
 
 # Yield
 
-def read_spread(values_csv):
-    """Sample sigma of the falling trip, the hysteresis and the hold from the mismatch rows."""
-    bounds = {}
-    holds = {}
-    with open(values_csv, newline="") as table:
-        for row in csv.DictReader(table):
-            where = row["where"]
-            corner = where.split()[0]
-            if row["row"] in ("trip_fall_mismatch", "trip_rise_mismatch") and "3sigma" in where:
-                bounds.setdefault((row["row"], where), []).append(float(row["value"]))
-            elif row["row"] == "hold_margin_mismatch" and "ramp=1m" in where:
-                holds.setdefault(corner, []).append(float(row["value"]) * 1e-3)
+def sample_values(folders, name):
+    values = []
+    for folder in folders:
+        log = folder / "run.log"
+        if not log.is_file():
+            raise FitError(f"{log} is missing")
+        values.append(model.read_measure(log.read_text(), name))
+    return np.array(values)
 
+
+def read_spread(run):
+    """Sample sigma of the falling trip, the hysteresis and the hold in the mismatch runs of a sign-off run."""
+    spec = Path(run) / "spec"
     spread = {}
     for corner in CORNERS:
-        fall = [(max(v) - min(v)) / 6 for (name, where), v in bounds.items()
-                if name == "trip_fall_mismatch" and where.split()[0] == corner and len(v) == 2]
-        rise = [(max(v) - min(v)) / 6 for (name, where), v in bounds.items()
-                if name == "trip_rise_mismatch" and where.split()[0] == corner and len(v) == 2]
-        hold = holds.get(corner, [])
-        if not fall or not rise or len(hold) < 10:
-            raise FitError(f"{values_csv} lacks the mismatch rows of {corner}")
-        sigma_fall = max(fall)
-        sigma_hyst = math.sqrt(max(max(rise) ** 2 - sigma_fall ** 2, 0.0))
-        spread[corner] = {"trip_27": sigma_fall, "hyst_27": sigma_hyst,
-                          "hold_27": float(np.std(hold, ddof=1))}
+        trips, hysts = [], []
+        for temp in YIELD_TEMPERATURES:
+            folders = sorted((spec / "trip").glob(f"{corner}_temp_{temp}_sample_*"))
+            if len(folders) < MIN_SAMPLES:
+                raise FitError(f"{spec / 'trip'} holds {len(folders)} samples of {corner} at {temp} C")
+            trips.append(np.std(sample_values(folders, "fall_v"), ddof=1))
+            hysts.append(np.std(sample_values(folders, "hyst_mv"), ddof=1) * 1e-3)
+        folders = sorted((spec / "por").glob(f"{corner}_ramp_1m_sample_*"))
+        if len(folders) < MIN_SAMPLES:
+            raise FitError(f"{spec / 'por'} holds {len(folders)} samples of {corner} on the 1 ms ramp")
+        holds = sample_values(folders, "hold_v")
+
+        # the model moves its whole trip curve with a sample, so take the widest temperature
+        spread[corner] = {"trip_27": float(max(trips)), "hyst_27": float(max(hysts)),
+                          "hold_27": float(np.std(holds, ddof=1))}
     return spread
 
 
@@ -297,10 +302,10 @@ def inside(figures):
     return {name: bool(value) for name, value in checks.items()}
 
 
-def yield_run(run, values_csv, out, corners=CORNERS, osdi=model.MODEL_OSDI, samples=SAMPLES,
+def yield_run(run, mismatch, out, corners=CORNERS, osdi=model.MODEL_OSDI, samples=SAMPLES,
               workers=WORKERS):
-    out = Path(out)
-    spread = read_spread(values_csv)
+    out = Path(out).resolve()
+    spread = read_spread(mismatch)
     rng = np.random.default_rng(SEED)
     summary = []
     for corner in corners:
@@ -353,16 +358,16 @@ def main():
     parser = argparse.ArgumentParser(description="BOORA long records from the model")
     parser.add_argument("record", choices=["ramp-rate", "yield"])
     parser.add_argument("--run", required=True, help="output folder of a model bench run at every corner")
-    parser.add_argument("--values", help="values.csv of a sign-off run with the mismatch rows")
+    parser.add_argument("--mismatch", help="output folder of a sign-off run with its mismatch samples")
     parser.add_argument("--out", default="build/records")
     args = parser.parse_args()
     try:
         if args.record == "ramp-rate":
             ramp_rate(args.run, args.out)
         else:
-            if not args.values:
-                raise FitError("the yield needs --values from a sign-off run")
-            yield_run(args.run, args.values, args.out)
+            if not args.mismatch:
+                raise FitError("the yield needs --mismatch, the folder of a sign-off run")
+            yield_run(args.run, args.mismatch, args.out)
     except (FitError, OSError) as error:
         print(f"record failed: {error}", file=sys.stderr)
         return 1

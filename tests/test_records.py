@@ -51,8 +51,10 @@ def test_sample_figures_known_answer():
     time = np.linspace(0.0, 9.52e-3, 9521)
     supply = np.interp(time, [0, 1e-3, 1.1e-3, 1.11e-3, 5.11e-3, 5.12e-3, 9.52e-3],
                        [0, 1.8, 1.8, 1.70, 1.50, 1.50, 1.72])
-    low = ((time > 1.11e-3) & (supply < 1.60)) | ((time > 5.12e-3) & (supply < 1.633)) | (supply < 1.633)
-    low &= ~((time > 1.1e-3) & (time < 5.11e-3) & (supply >= 1.60))
+    power_up = time < 1.1e-3
+    falling = (time >= 1.1e-3) & (time < 5.12e-3)
+    rising = time >= 5.12e-3
+    low = (power_up & (supply < 1.633)) | (falling & (supply < 1.60)) | (rising & (supply < 1.633))
     reset_n = np.where(low, 0.0, supply)
     fast_time = np.linspace(0, 40e-6, 2001)
     fast_supply = np.minimum(fast_time / 10e-6 * 1.8, 1.8)
@@ -77,31 +79,38 @@ def test_read_card(tmp_path):
         records.read_card(card)
 
 
-def test_read_spread_needs_every_corner(tmp_path):
-    values = tmp_path / "values.csv"
-    lines = ["row,where,value,unit,netlist"]
-    for corner in records.CORNERS[:-1]:
-        for row, low, high in (("trip_fall_mismatch", 1.57, 1.63), ("trip_rise_mismatch", 1.60, 1.67)):
-            for value in (low, high):
-                lines.append(f'{row},"{corner} temp=27, 3sigma of 30 samples",{value},V,extracted')
+def write_samples(run, corners, fall_step=1e-3, hyst_step=0.1, hold_step=2e-3):
+    for corner in corners:
+        for temp in records.YIELD_TEMPERATURES:
+            for sample in range(1, 13):
+                folder = run / "spec" / "trip" / f"{corner}_temp_{temp}_sample_{sample}"
+                folder.mkdir(parents=True)
+                (folder / "run.log").write_text(
+                    f"fall_v              =  {1.6 + fall_step * sample:.6e}\nhyst_mv = {33 + hyst_step * sample}\n")
         for sample in range(1, 13):
-            lines.append(f"hold_margin_mismatch,{corner} ramp=1m sample {sample},{250 + sample},mV,extracted")
-    values.write_text("\n".join(lines) + "\n")
-    with pytest.raises(FitError, match=records.CORNERS[-1]):
-        records.read_spread(values)
+            folder = run / "spec" / "por" / f"{corner}_ramp_1m_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(f"hold_v              =  {1.0 + hold_step * sample:.6e}\n")
 
 
 def test_read_spread_known_answer(tmp_path):
-    values = tmp_path / "values.csv"
-    lines = ["row,where,value,unit,netlist"]
-    for corner in records.CORNERS:
-        for row, low, high in (("trip_fall_mismatch", 1.57, 1.63), ("trip_rise_mismatch", 1.60, 1.675)):
-            for value in (low, high):
-                lines.append(f'{row},"{corner} temp=27, 3sigma of 30 samples",{value},V,extracted')
-        for sample in range(1, 13):
-            lines.append(f"hold_margin_mismatch,{corner} ramp=1m sample {sample},{250 + 2 * sample},mV,extracted")
-    values.write_text("\n".join(lines) + "\n")
-    spread = records.read_spread(values)["tt"]
-    assert spread["trip_27"] == pytest.approx(0.01)
-    assert spread["hyst_27"] == pytest.approx(math.sqrt(0.0125 ** 2 - 0.01 ** 2))
-    assert spread["hold_27"] == pytest.approx(np.std(np.arange(1, 13) * 2e-3, ddof=1))
+    write_samples(tmp_path, records.CORNERS)
+    spread = records.read_spread(tmp_path)["tt"]
+    sigma = np.std(np.arange(1, 13), ddof=1)
+    assert spread["trip_27"] == pytest.approx(1e-3 * sigma)
+    assert spread["hyst_27"] == pytest.approx(0.1e-3 * sigma)
+    assert spread["hold_27"] == pytest.approx(2e-3 * sigma)
+
+
+def test_read_spread_needs_every_corner(tmp_path):
+    write_samples(tmp_path, records.CORNERS[:-1])
+    with pytest.raises(FitError, match=records.CORNERS[-1]):
+        records.read_spread(tmp_path)
+
+
+def test_read_spread_garbled_log_fails(tmp_path):
+    write_samples(tmp_path, records.CORNERS)
+    log = tmp_path / "spec" / "trip" / "tt_temp_27_sample_3" / "run.log"
+    log.write_text("fall_v = failed\nhyst_mv = 33\n")
+    with pytest.raises(FitError, match="not a number"):
+        records.read_spread(tmp_path)
