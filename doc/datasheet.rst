@@ -72,4 +72,487 @@ Operating conditions
      -
      - pF
 
-@@CHARACTERISTICS@@
+Electrical characteristics
+--------------------------
+
+The figures below come from ``signoff run signoff/boora.toml`` on commit 4c09c66 (build/signoff/boora,
+values.csv and table.md), unless the Source column names another run. The core is simulated as its
+drawn layout extracted with its capacitance, and the divider, bias, stage 2, hold and output blocks as
+schematics with estimated wire loads (shown as "extracted core"). Min and Max are the extremes over
+the five corners (tt; ss, 1.71 V; ff, 1.98 V; sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor
+corners that go with them) and over -40, 0, 27, 65 and 105 C where the row sweeps temperature.
+Typical is tt at 27 C. Mismatch figures are over 30 fixed-seed samples at each corner. TRIM is 0000
+unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 8 8 8 6 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Falling trip
+     - every corner and temperature
+     - 1.591
+     - 1.600
+     - 1.604
+     - V
+     - extracted core
+   * - Falling trip, mean -/+ 3 sigma of mismatch
+     - -40, 27 and 105 C
+     - 1.564
+     -
+     - 1.636
+     - V
+     - extracted core
+   * - Rising trip
+     - every corner and temperature
+     - 1.622
+     - 1.633
+     - 1.639
+     - V
+     - extracted core
+   * - Rising trip, mean + 3 sigma of mismatch
+     - -40, 27 and 105 C
+     -
+     -
+     - 1.671
+     - V
+     - extracted core
+   * - Hysteresis
+     - codes 0000, 1000 and 0111
+     - 30.5
+     - 33.2
+     - 36.3
+     - mV
+     - extracted core
+   * - Trim step
+     - least-squares slope over the 16 codes at 27 C
+     - 8.06
+     - 8.06
+     - 8.14
+     - mV
+     - extracted core (trim bench)
+   * - Trim range
+     - code 1000 to code 0111 at 27 C
+     - 120.4
+     - 120.4
+     - 121.5
+     - mV
+     - extracted core (trim bench)
+   * - Error after one trim at 27 C
+     - worst code, its drift over -40 to 105 C plus half a step
+     -
+     -
+     - 14.9
+     - mV
+     - extracted core (trim bench)
+   * - Error after one trim at 27 C, mismatch samples
+     - 10 samples a corner, each trimmed to its own best code
+     - 2.3
+     -
+     - 9.8
+     - mV
+     - extracted core (trim_part bench)
+   * - Reset delay
+     - 100 ns step from 1.8 V to 1.5 V, to RESET_N below 0.2 V
+     - 0.65
+     - 0.82
+     - 1.09
+     - us
+     - extracted core
+   * - Reset delay, deep steps
+     - 100 ns step from 1.8 V to 0.8 to 1.45 V
+     - 0.08
+     -
+     - 0.95
+     - us
+     - extracted core
+   * - Reset delay on slow falls
+     - 1 and 3 us falls to 0.8, 1.0 and 1.2 V, from the rail passing 1.54 V
+     - 0.41
+     -
+     - 0.90
+     - us
+     - extracted core
+   * - Release above the static rising trip
+     - power-up ramps of 1, 3, 5 and 10 us and 1 ms
+     - 9.5
+     -
+     -
+     - mV
+     - extracted core
+   * - Supply at release after a dip
+     - dips to 0.8, 1.0 and 1.2 V for 0.3, 2 and 10 us
+     - 1.710
+     -
+     -
+     - V
+     - extracted core
+   * - RESET_N from 0.8 V to the rising trip
+     - 10 us and 1 ms ramps, every mismatch sample
+     -
+     -
+     - 0.6
+     - mV
+     - extracted core
+   * - Hold release above the lowest valid supply
+     - every corner, and every mismatch sample
+     - 132.5
+     -
+     -
+     - mV
+     - extracted core
+   * - Lowest RESET_N during a 50 ns dip to 1.5 V
+     - -40, 27 and 105 C
+     - 1.4999
+     -
+     -
+     - V
+     - extracted core
+   * - Quiescent current
+     - 1.8 V, tt, 27 C
+     -
+     - 8.13
+     -
+     - uA
+     - extracted core
+   * - Quiescent current
+     - ff, 1.71 V, 105 C
+     -
+     -
+     - 9.09
+     - uA
+     - ``make crossings`` on commit cb70ce2
+   * - Model falling trip against the transistors
+     - -40, 0, 27, 65 and 105 C at every corner
+     -
+     -
+     - 1.00
+     - mV
+     - model bench
+
+RESET_N rose exactly once on every power-up ramp (1, 3, 5 and 10 us and 1 ms from 0 V) and after
+every dip of the recovery bench, at every corner and temperature, and on the 10 us and 1 ms ramps in
+every mismatch sample. It did not rise on a 3 us ramp that stopped at 1.5 V, nor after a dip that
+returned to 1.55 V or 1.615 V. The hold releases between 0.66 V (fs, 105 C) and 1.36 V (sf, -40 C).
+
+Trim
+----
+
+TRIM is a two's-complement code with TRIM3 as the sign bit. Each code moves the falling trip by about
+8 mV. At codes 1000 and 0111 the hysteresis stays within 0.25 mV of that at code 0000. The falling trips below are those
+of the trim bench at tt and 27 C in the run above (extracted core). At the other corners each code
+lies within 4 mV of these values. To trim a part, measure its falling trip at 27 C with TRIM at
+0000 and choose the code whose shift brings it nearest 1.60 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16
+
+   * - TRIM3 to TRIM0
+     - Code
+     - Falling trip (V)
+     - Shift (mV)
+   * - 1000
+     - -8
+     - 1.5353
+     - -64.9
+   * - 1001
+     - -7
+     - 1.5430
+     - -57.2
+   * - 1010
+     - -6
+     - 1.5512
+     - -49.0
+   * - 1011
+     - -5
+     - 1.5589
+     - -41.2
+   * - 1100
+     - -4
+     - 1.5675
+     - -32.7
+   * - 1101
+     - -3
+     - 1.5753
+     - -24.9
+   * - 1110
+     - -2
+     - 1.5834
+     - -16.8
+   * - 1111
+     - -1
+     - 1.5912
+     - -8.9
+   * - 0000
+     - 0
+     - 1.6002
+     - +0.0
+   * - 0001
+     - 1
+     - 1.6080
+     - +7.8
+   * - 0010
+     - 2
+     - 1.6161
+     - +15.9
+   * - 0011
+     - 3
+     - 1.6239
+     - +23.7
+   * - 0100
+     - 4
+     - 1.6324
+     - +32.2
+   * - 0101
+     - 5
+     - 1.6402
+     - +40.0
+   * - 0110
+     - 6
+     - 1.6484
+     - +48.2
+   * - 0111
+     - 7
+     - 1.6562
+     - +56.0
+
+PNP pair
+--------
+
+The dVBE bench (``python3 -m boora.dvbe``) holds the core at the balance of its branch nodes, where
+Q1 and the twelve carry the same current, at eight temperatures from -40 to 105 C, and fits dVBE
+against absolute temperature. ``make dvbe`` on commit 29edbe0 gave, with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 14 18
+
+   * - Corner
+     - Slope (uV/C)
+     - Implied ratio
+     - dVBE at 27 C (mV)
+   * - tt
+     - 217.27
+     - 12.445
+     - 65.045
+   * - slow_cold
+     - 217.09
+     - 12.419
+     - 65.079
+   * - fast_hot
+     - 217.47
+     - 12.474
+     - 65.014
+   * - sf_cold
+     - 217.12
+     - 12.424
+     - 65.026
+   * - fs_hot
+     - 217.47
+     - 12.473
+     - 65.039
+
+An ideal 12:1 pair gives 214.1 uV/C (k/q ln 12), which the measurement code recovers from a synthetic
+pair in its tests. The kit's PNP model adds about 3 uV/C. Scratch decks of the pair with the model's
+parameters removed one at a time (not kept) traced most of it to the reverse Early voltage
+(VAR = 4.3 V): Q1 sits 65 mV higher in VBE than the twelve and loses about 1.8% more collector current,
+so the pair reads as a ratio of about 12.4. The row dvbe_ratio holds the implied ratio between 11 and 14
+at every corner, which catches a PNP array that is wired wrongly.
+
+Model
+-----
+
+model/boora.va is the Verilog-A model of the monitor, compiled by ``make model`` with OpenVAF. The
+falling trip at TRIM = 0000 is a cubic in T - 27 C, each code adds the trim step, and the hysteresis
+is a quadratic in T - 27 C. The hysteresis is added by a continuous latch. The margin of the supply
+over the trip passes through a first-order lag, a steep tanh of the lagged margin gives the "low"
+level, and "low" adds the hysteresis to the trip, so the loop is bistable without an event. Four
+equal lags in series stand in for the fixed delay, with separate assertion and release delays, and
+RESET_N is low below the hold threshold, a cubic in T - 27 C.
+
+The model bench fits every parameter at each corner from runs of the leaf blocks. The comparator
+block (core, bias and stage 2) is swept at its input to find where stage 2 switches and what current
+the core draws there. The divider is swept with that current as its load, at every code and with the
+hysteresis segment in. The hold runs alone on a 1 mV/us ramp, and the decision and output path runs
+after supply steps with overdrives of 20, 60 and 200 mV. The fit for tt, from ``make model-fit`` on
+commit 29edbe0:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 40
+
+   * - Parameter
+     - Value
+     - Unit
+     - Meaning
+   * - trip_27
+     - 1.6007
+     - V
+     - Falling trip at 27 C and TRIM = 0000
+   * - trip_tc1, trip_tc2, trip_tc3
+     - 2.52e-5, -9.15e-7, 5.95e-10
+     - V/C^n
+     - Temperature coefficients about 27 C
+   * - trim_step
+     - 8.08
+     - mV
+     - Shift of the falling trip per code
+   * - hyst_27
+     - 32.26
+     - mV
+     - Hysteresis at 27 C
+   * - lag, delay_assert
+     - 0.44, 0.35
+     - us
+     - First-order lag of the margin, and assertion delay
+   * - delay_release
+     - 5.55
+     - us
+     - Release delay
+   * - hold_27
+     - 1.037
+     - V
+     - Hold threshold at 27 C (0.89 V at fs and 1.17 V at sf)
+
+The model's falling trip agrees with the transistors' within 0.78 to 1.00 mV at every corner
+(row model_trip, worst of -40, 0, 27, 65 and 105 C), and reads high by that amount at every
+temperature. Its hysteresis is about 1 mV lower than the trip bench measures. The model has no
+supply current, no noise and no behaviour below 0.8 V other than a low RESET_N.
+
+Supply ramp rate
+^^^^^^^^^^^^^^^^
+
+``make ramp-rate`` on commit 7621939 ran the model at every corner on falls from 1.8 V to 0 V and
+rises from 0 V to 1.8 V at rates from 1 mV/ms to 1 V/us, and the transistors at 18, 60 and 180 V/ms
+(falls of 100, 30 and 10 us). The falling trip is the supply where RESET_N passes half of it. The
+trip stays within 1.60 V +/- 60 mV on falls up to 18 V/ms (a 100 us fall from 1.8 V to 0 V) at every
+corner on the transistors, which read 1.568 to 1.577 V there. At 60 V/ms every corner is below
+1.54 V on the transistors (1.518 to 1.538 V). The model puts the limit at 30 V/ms at slow_cold and
+sf_cold and at 60 V/ms at the other corners, but it reads 7 to 26 mV above the transistors at these
+rates. The step fit gives 0.79 us of lag and delay at tt, while the transistors' trips at the three
+rates imply 1.30, 1.08 and 0.86 us, because the first stage slews more slowly at the small overdrive
+of a ramp than after a step.
+From 30 V/ms up, the model releases RESET_N only after the rail has reached 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - 18 V/ms model
+     - 18 V/ms transistors
+     - 60 V/ms model
+     - 60 V/ms transistors
+     - 180 V/ms model
+     - 180 V/ms transistors
+   * - tt
+     - 1.587
+     - 1.577
+     - 1.553
+     - 1.535
+     - 1.461
+     - 1.445
+   * - slow_cold
+     - 1.580
+     - 1.572
+     - 1.536
+     - 1.520
+     - 1.421
+     - 1.395
+   * - fast_hot
+     - 1.583
+     - 1.572
+     - 1.557
+     - 1.538
+     - 1.484
+     - 1.468
+   * - sf_cold
+     - 1.575
+     - 1.568
+     - 1.534
+     - 1.518
+     - 1.422
+     - 1.399
+   * - fs_hot
+     - 1.586
+     - 1.575
+     - 1.558
+     - 1.538
+     - 1.480
+     - 1.464
+
+.. image:: ramp_rate.png
+   :alt: Falling and rising trip against supply ramp rate, model and transistors
+
+Yield
+^^^^^
+
+``make yield`` on commit 7621939 drew 1000 parts at each corner. Each part shifts the model's trip,
+hysteresis and hold threshold by a normal draw whose sigma is that of the 30 mismatch samples of the
+run above: 9.96 to 10.30 mV for the falling trip (the widest of -40, 27 and 105 C), 0.29 to 0.30 mV
+for the hysteresis and 23.7 to 31.9 mV for the hold. Every part was run on a 1 ms and a 10 us
+power-up and on the trip bench's 0.05 mV/us crossings at -40, 27 and 105 C. All 1000 parts at every
+corner met the falling trip (1.54 to 1.66 V), the rising trip (at most 1.71 V), the hysteresis (20 to
+40 mV) and the power-up hold (RESET_N at most 0.2 V from 0.8 V to the rising trip), so the share of
+failing parts is below about 0.3% at 95% confidence at each corner. Note that the model's power-up
+hold cannot fail while its hold threshold lies below its rising trip, because it has no comparator
+that is invalid at low supply. The transistor rows por_hold_mismatch and hold_margin_mismatch cover
+that case.
+
+Plots
+-----
+
+The plots are made by ``make plots`` (doc/plots.py) from the run above, the records of commit 7621939
+and the waveform bench (benches/wave.sp at tt). The sign-off tool labels a run with any schematic
+block "schematic", so the title of the first plot says so although its core is extracted.
+
+.. image:: trip_temperature.png
+   :alt: Falling and rising trip against temperature at every corner
+
+.. image:: trim.png
+   :alt: Falling trip against trim code at 27 C
+
+.. image:: waveforms.png
+   :alt: VDD and RESET_N through a 100 us power-up and a dip to 1.45 V
+
+.. image:: layout_core.png
+   :alt: Layout of the core
+
+
+Connecting BOORA
+----------------
+
+Connect VDD to the monitored rail itself, with no filter between them, because the monitor must see
+every dip that the logic sees. RESET_N drives CMOS inputs on the same rail (the benches load it with a
+sky130_fd_sc_hd__buf_4 input and 0.5 pF). It is low from VDD = 0.8 V; below that the output is
+undefined, as every CMOS output is.
+
+Drive TRIM3 to TRIM0 from fuses or from a register that RESET_N does not clear. A code that changed
+at the release could pull the trip above the rail and start a reset loop. Every TRIM pin must be at
+VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch half on.
+Leave TRIM at 0000 in an untrimmed part.
+
+The monitor draws 8.1 uA from VDD at 1.8 V (tt, 27 C, rail good). It needs no reference, bias or
+enable.
+
+What was not verified
+---------------------
+
+- Only the core is drawn. The divider, bias, stage 2, hold and output blocks are simulated as
+  schematics with estimated wire loads, and their layout parasitics are not known.
+- Noise was not simulated. ngspice's devices are silent in transient, so the trip figures carry no
+  noise, and no noise analysis of the comparator was made.
+- Mismatch was run with 30 fixed-seed samples a corner on the trip, power-up and hold rows, and 10 on
+  the trimmed error. No mismatch sample was run at the crossing corners of benches/crossings.toml, nor
+  with a trip trimmed near 1.54 V in the step response.
+- Supply ramps were run from 0 V to the corner supply in 1 us to 1 ms, and falls in 100 ns to 3 us.
+  Slower or faster rails were run on the model only, and on the transistors at three rates.
+- The TRIM inputs were driven only at the rails, through 1 kohm.
+- Aging, latch-up, ESD and substrate noise from neighbouring circuits were not studied.

@@ -163,5 +163,5 @@ Yield record too large to run
 The first yield record placed all thousand model samples on one supply in one deck and wrote every
 waveform. Each temperature took 7 minutes and wrote 1.4 GB, because every sample's switching
 forced the time step down for all of them. The samples now run 50 to a deck, four decks at a time,
-with the output kept at the 2 us print step (``.options interp``), and a corner takes about
-30 seconds a temperature.
+with the output kept at the 2 us print step (``.options interp``), and a corner's three
+temperatures take about 40 seconds in all.

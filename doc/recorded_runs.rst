@@ -161,3 +161,47 @@ README.
    * - response, 100 ns step to 1.5 V
      - 0.53 to 0.94 us
      - 0.65 to 1.09 us
+
+Model fit
+---------
+
+``make model-fit`` runs the model bench at the five corners with the extracted core. On commit
+29edbe0 the model's falling trip lay within 0.775 (fs_hot), 0.868 (slow_cold), 0.944 (fast_hot),
+0.978 (tt) and 1.001 mV (sf_cold) of the transistors', the same figures as the model_trip row of
+the full run on commit 4c09c66. The fits left residuals of at most 0.04 mV on the falling trip,
+0.01 mV on the hysteresis and 2.2 mV on the hold threshold, and 0.06 us on the step delays.
+The fitted parameters of every corner are printed in the bench's log (build/model-fit).
+
+Trip against supply ramp rate
+-----------------------------
+
+``make ramp-rate`` on commit 7621939, with the fit above, wrote build/records/ramp_rate.csv: the
+model at 12 rates from 1 V/s to 1 V/us and the transistors at 18, 60 and 180 V/ms, at every corner.
+The per-corner table is in the Supply ramp rate section of the datasheet. The transistors keep the
+falling trip within 1.60 V +/- 60 mV at 18 V/ms at every corner (1.568 V at sf_cold) and miss it at
+60 V/ms at every corner (1.518 V at sf_cold). At tt they read 1.577, 1.535 and 1.446 V on 100, 30 and
+10 us falls from 1.8 V to 0 V.
+
+The model misses the transistors on fast ramps: it reads 7.4 to 11.0 mV high at 18 V/ms, 16 to
+20 mV high at 60 V/ms and 16 to 26 mV high at 180 V/ms, the worst at slow_cold. Its response is
+fitted to supply steps, and the first stage slews more slowly at the small overdrive of a ramp. On
+slow ramps (1 to 100 V/s) its falling trip moves by less than 1 mV.
+
+Model yield
+-----------
+
+``make yield`` on commit 7621939 drew 1000 parts at each corner from the sample sigma of the mismatch
+runs of the full run on commit 4c09c66 (trip 9.96 to 10.30 mV, hysteresis 0.29 to 0.30 mV, hold
+23.7 to 31.9 mV) and ran each on a 1 ms and a 10 us power-up and on the trip bench's crossings at
+-40, 27 and 105 C. Every part at every corner met the falling trip, rising trip, hysteresis and
+power-up hold limits (build/records/yield.csv). A first cut drew the hysteresis sigma as the
+difference of the rising and falling trips' sigmas from values.csv, 2.4 mV, and 1.6% of the tt parts
+then missed the 40 mV bound at 105 C. The sigma of the samples' own hysteresis is 0.29 mV, and the
+record now reads it from the samples' logs.
+
+dVBE of the core's PNPs
+-----------------------
+
+``make dvbe`` on commit 29edbe0 measured the PTAT slope of Q1 against the twelve at the balance of the
+branches: 217.09 to 217.47 uV/C over the five corners, an implied ratio of 12.42 to 12.47 and 65.0 mV
+of dVBE at 27 C. The per-corner table is in the PNP pair section of the datasheet.

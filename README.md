@@ -78,8 +78,8 @@ The table below is copied from `build/signoff/boora/spec/table.md` of `signoff r
 in `.ci/run` on a clean clone of commit cb70ce2. The core is simulated as its drawn layout, extracted by
 Magic with its capacitance, and the divider, bias, stage 2, hold and output blocks as schematics with
 estimated wire loads, which signoff reports as "on the schematic". The Where column names the corner,
-temperature and other conditions of the worst case. The Verilog-A model that `model_trip` needs is not
-built, so that row is not measured and stands in `signoff/pending`.
+temperature and other conditions of the worst case. The model row compares the Verilog-A model,
+fitted from the blocks, with the transistors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
