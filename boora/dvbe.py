@@ -2,12 +2,13 @@
 
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from boora import spice
 
 K_OVER_Q = 8.617333262e-5
 ZERO_C_K = 273.15
@@ -31,7 +32,7 @@ SWEEP_START_V = 1.0
 SWEEP_STOP_V = 1.6
 SWEEP_STEP_V = 1e-3
 SAVED = ("vdiv", "xcore.a", "xcore.b", "xcore.e12")
-SIMULATOR = ("ngspice", "-b")
+SIMULATOR = spice.SIMULATOR
 
 
 class MeasurementError(ValueError):
@@ -198,44 +199,21 @@ def build_deck(header, netlist, folder, temperatures=TEMPERATURES):
 # Simulator output
 
 def check_log(returncode, log, runs):
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with status {returncode}")
-    if not log.strip():
-        raise BenchError("ngspice wrote an empty log")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "abort" in lowered:
-            raise BenchError(f"ngspice reported: {line.strip()}")
+    try:
+        spice.check_log(returncode, log)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     swept = sum(1 for line in log.splitlines() if line.startswith("swept "))
     if swept != runs:
         raise BenchError(f"ngspice finished {swept} of {runs} sweeps")
 
 
 def read_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if not rows:
-        raise BenchError(f"{path.name} is empty")
-    names = [name.lower() for name in rows[0]]
-    missing = [f"v({node})" for node in SAVED if f"v({node})" not in names]
-    if missing:
-        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise BenchError(f"{path.name} line {number} has {len(row)} fields, not {len(names)}")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise BenchError(f"{path.name} line {number} is not numeric") from None
-    if len(values) < 2:
-        raise BenchError(f"{path.name} holds {len(values)} points")
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    return {node: table[:, names.index(f"v({node})")] for node in SAVED}
+    try:
+        table = spice.read_table(path, [f"v({node})" for node in SAVED])
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    return {node: table[f"v({node})"] for node in SAVED}
 
 
 @dataclass(frozen=True)
@@ -283,23 +261,19 @@ def run_bench(folder, header, netlist, temperatures=TEMPERATURES, simulator=SIMU
         data_path(folder, temp).unlink(missing_ok=True)
 
     # write and run the deck
-    deck = folder / "dvbe.cir"
-    deck.write_text(build_deck(header, netlist, folder, temperatures))
-    log_lines = []
     done = 0
+
+    def count(line):
+        nonlocal done
+        if line.startswith("swept "):
+            done += 1
+            report(f"sweep {done} of {len(temperatures)}, {line.strip()}")
+
     try:
-        with subprocess.Popen([*simulator, str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True) as process:
-            for line in process.stdout:
-                log_lines.append(line)
-                if line.startswith("swept "):
-                    done += 1
-                    report(f"sweep {done} of {len(temperatures)}, {line.strip()}")
-            returncode = process.wait()
-    except OSError as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    log = "".join(log_lines)
-    (folder / "dvbe.log").write_text(log)
+        returncode, log = spice.run(build_deck(header, netlist, folder, temperatures), folder, "dvbe",
+                                    simulator, on_line=count)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     check_log(returncode, log, len(temperatures))
 
     crossings = {}

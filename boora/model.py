@@ -3,12 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from boora import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 MONITOR = ROOT / "ip" / "boora.spice"
@@ -48,7 +49,7 @@ HOLD_TOP_V = 1.50
 
 MODEL_NAME = "boora_fitted"
 RISING_MARK = "* rising run"
-SIMULATOR = ("ngspice", "-b")
+SIMULATOR = spice.SIMULATOR
 
 
 class FitError(RuntimeError):
@@ -195,47 +196,19 @@ def header_params(header):
 
 
 def simulate(deck_text, folder, name, simulator=SIMULATOR):
-    folder = Path(folder).resolve()
-    deck = folder / f"{name}.cir"
-    deck.write_text(deck_text)
     try:
-        result = subprocess.run([*simulator, str(deck)], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise FitError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise FitError(f"{name}: ngspice exited with status {result.returncode}")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "abort" in lowered or ("meas" in lowered and "failed" in lowered):
-            raise FitError(f"{name}: ngspice reported: {line.strip()}")
+        returncode, log = spice.run(deck_text, folder, name, simulator)
+        spice.check_log(returncode, log)
+    except spice.SimulationError as error:
+        raise FitError(f"{name}: {error}") from None
     return log
 
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path.name} is missing")
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if len(rows) < 3:
-        raise FitError(f"{path.name} holds too few lines")
-    names = [name.lower() for name in rows[0]]
-    missing = [name for name in columns if name.lower() not in names]
-    if missing:
-        raise FitError(f"{path.name} lacks {', '.join(missing)}")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise FitError(f"{path.name} line {number} has {len(row)} fields, not {len(names)}")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise FitError(f"{path.name} line {number} is not numeric") from None
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise FitError(f"{path.name} holds a value that is not finite")
-    return {name: table[:, names.index(name.lower())] for name in columns}
+    try:
+        return spice.read_table(path, columns)
+    except spice.SimulationError as error:
+        raise FitError(str(error)) from None
 
 
 def read_measure(log, name):

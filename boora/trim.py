@@ -2,11 +2,12 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from boora import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 MONITOR = ROOT / "ip" / "boora.spice"
@@ -39,7 +40,7 @@ PINS = ("trim3", "trim2", "trim1", "trim0")
 SAVED = ("vdd", "reset_n") + PINS
 BIT_WEIGHTS = (-8, 4, 2, 1)
 
-SIMULATOR = ("ngspice", "-b")
+SIMULATOR = spice.SIMULATOR
 
 
 class SearchError(RuntimeError):
@@ -146,47 +147,23 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
 # Simulator output
 
 def check_log(returncode, log, runs):
-    if returncode != 0:
-        raise SearchError(f"ngspice exited with status {returncode}")
-    if not log.strip():
-        raise SearchError("ngspice wrote an empty log")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "abort" in lowered or ("meas" in lowered and "failed" in lowered):
-            raise SearchError(f"ngspice reported: {line.strip()}")
+    try:
+        spice.check_log(returncode, log)
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from None
     swept = sum(1 for line in log.splitlines() if line.startswith("swept code "))
     if swept != runs:
         raise SearchError(f"ngspice finished {swept} of {runs} sweeps")
 
 
 def read_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SearchError(f"{path.name} is missing")
-    rows = path.read_text().split("\n")
-    rows = [row.split() for row in rows if row.strip()]
-    if not rows:
-        raise SearchError(f"{path.name} is empty")
-    names = [name.lower() for name in rows[0]]
-    wanted = ["time"] + [f"v({node})" for node in SAVED]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise SearchError(f"{path.name} lacks {', '.join(missing)}")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise SearchError(f"{path.name} line {number} has {len(row)} fields, not {len(names)}")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise SearchError(f"{path.name} line {number} is not numeric") from None
-    if len(values) < 2:
-        raise SearchError(f"{path.name} holds {len(values)} points")
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise SearchError(f"{path.name} holds a value that is not finite")
-    sweep = {node: table[:, names.index(f"v({node})")] for node in SAVED}
-    sweep["time"] = table[:, names.index("time")]
+    columns = ["time"] + [f"v({node})" for node in SAVED]
+    try:
+        table = spice.read_table(path, columns)
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from None
+    sweep = {node: table[f"v({node})"] for node in SAVED}
+    sweep["time"] = table["time"]
     return sweep
 
 
@@ -260,23 +237,19 @@ def run_search(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, si
         data_path(folder, code, temp).unlink(missing_ok=True)
 
     # write and run the deck
-    deck = folder / f"{name}.cir"
-    deck.write_text(build_deck(header, netlist, monitor, testbench, folder, plan))
-    log_lines = []
     done = 0
+
+    def count(line):
+        nonlocal done
+        if line.startswith("swept code "):
+            done += 1
+            report(f"sweep {done} of {len(plan)}, {line[6:].strip()}")
+
     try:
-        with subprocess.Popen([*simulator, str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True) as process:
-            for line in process.stdout:
-                log_lines.append(line)
-                if line.startswith("swept code "):
-                    done += 1
-                    report(f"sweep {done} of {len(plan)}, {line[6:].strip()}")
-            returncode = process.wait()
-    except OSError as error:
-        raise SearchError(f"ngspice did not run: {error}") from None
-    log = "".join(log_lines)
-    (folder / f"{name}.log").write_text(log)
+        returncode, log = spice.run(build_deck(header, netlist, monitor, testbench, folder, plan), folder,
+                                    name, simulator, on_line=count)
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from None
     check_log(returncode, log, len(plan))
 
     return collect_trips(folder, plan)

@@ -148,7 +148,7 @@ def test_read_table(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (" v(a) v(b)\n 1 2\n", "few"),
+    (" v(a) v(b)\n 1 2\n", "points"),
     (" v(a)\n 1\n 2\n", "lacks"),
     (" v(a) v(b)\n 1 2\n 3\n", "fields"),
     (" v(a) v(b)\n 1 2\n 3 x\n", "numeric"),
