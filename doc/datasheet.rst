@@ -3,7 +3,7 @@ BOORA datasheet
 
 BOORA is a brown-out and power-on reset monitor for a 1.8 V core rail on SKY130. It holds RESET_N
 low while the rail is below a falling trip of 1.60 V and releases it about 33 mV higher, exactly once,
-after every power-up and every dip. The trip is set by a bandgap comparator that senses the divided
+after every power-up and every dip that the benches try. The trip is set by a bandgap comparator that senses the divided
 rail directly: two res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio,
 so the branch nodes cross where the divided rail equals VBE plus the resistor-scaled dVBE. An
 nfet_01v8_lvt pair resolves the crossing, a 4-bit trim moves the trip in 8 mV steps, and a segment of
@@ -75,8 +75,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/boora.toml`` on commit 4c09c66 (build/signoff/boora,
-values.csv and table.md), unless the Source column names another run. The core is simulated as its
+The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
+commit a710d4c (build/signoff/boora, values.csv and table.md), unless the Source column names another
+run. The full run on commit 4c09c66, from which the plots and the yield's spread were taken, gave the
+same table row for row. The core is simulated as its
 drawn layout extracted with its capacitance, and the divider, bias, stage 2, hold and output blocks as
 schematics with estimated wire loads (shown as "extracted core"). Min and Max are the extremes over
 the five corners (tt; ss, 1.71 V; ff, 1.98 V; sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor
@@ -496,7 +498,7 @@ Yield
 
 ``make yield`` on commit 7621939 drew 1000 parts at each corner. Each part shifts the model's trip,
 hysteresis and hold threshold by a normal draw whose sigma is that of the 30 mismatch samples of the
-run above: 9.96 to 10.30 mV for the falling trip (the widest of -40, 27 and 105 C), 0.29 to 0.30 mV
+full run on commit 4c09c66: 9.96 to 10.30 mV for the falling trip (the widest of -40, 27 and 105 C), 0.29 to 0.30 mV
 for the hysteresis and 23.7 to 31.9 mV for the hold. Every part was run on a 1 ms and a 10 us
 power-up and on the trip bench's 0.05 mV/us crossings at -40, 27 and 105 C. All 1000 parts at every
 corner met the falling trip (1.54 to 1.66 V), the rising trip (at most 1.71 V), the hysteresis (20 to
@@ -509,7 +511,7 @@ that case.
 Plots
 -----
 
-The plots are made by ``make plots`` (doc/plots.py) from the run above, the records of commit 7621939
+The plots are made by ``make plots`` (doc/plots.py) from the full run on commit 4c09c66, the records of commit 7621939
 and the waveform bench (benches/wave.sp at tt). The sign-off tool labels a run with any schematic
 block "schematic", so the title of the first plot says so although its core is extracted.
 

@@ -75,11 +75,13 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-in `.ci/run` on a clean clone of commit cb70ce2. The core is simulated as its drawn layout, extracted by
-Magic with its capacitance, and the divider, bias, stage 2, hold and output blocks as schematics with
-estimated wire loads, which signoff reports as "on the schematic". The Where column names the corner,
-temperature and other conditions of the worst case. The model row compares the Verilog-A model,
-fitted from the blocks, with the transistors.
+in `.ci/run` on a clean clone of commit a710d4c with an empty HOME, which ended SIGNOFF PASS. The core
+is simulated as its drawn layout, extracted by Magic with its capacitance, and the divider, bias,
+stage 2, hold and output blocks as schematics with estimated wire loads, which signoff reports as "on
+the schematic". The Where column names the corner, temperature and other conditions of the worst
+case. The model row compares the Verilog-A model, fitted from the blocks, with the transistors. The
+stretch row of the trimmed window is missed and stands in `signoff/pending`. Both planted circuit
+faults were caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +99,7 @@ fitted from the blocks, with the transistors.
 | Quiescent current at 1.8 V, typical | at most 10 | 8.1301 | uA | tt | 8.1301 | 8.1301 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| Model falling trip against the transistors | at most 5 |  | mV |  |  |  | not measured |
+| Model falling trip against the transistors | at most 5 | 1.001 | mV | sf_cold | 0.775 | 1.001 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
 | Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.536e-05 | V | fs_hot ramp=1u temp=105 | 3.7572e-06 | 3.536e-05 | met on the schematic |
@@ -111,6 +113,7 @@ fitted from the blocks, with the transistors.
 | Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
 | Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8248 | mV | slow_cold sample 7 | 2.3489 | 9.8248 | met on the schematic |
+| Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11, at most 14 | 12.419 |  | slow_cold | 12.419 | 12.474 | met on the schematic |
 
 `signoff run signoff/boora_core.toml` in the same run passes DRC, LVS and the falling trip of the
 monitor with the extracted core at three corners and -40, 27 and 105 C, and ends SIGNOFF PASS:
