@@ -200,12 +200,9 @@ def build_deck(header, netlist, folder, temperatures=TEMPERATURES):
 
 def check_log(returncode, log, runs):
     try:
-        spice.check_log(returncode, log)
+        spice.check_log(returncode, log, marker="swept ", runs=runs)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    swept = sum(1 for line in log.splitlines() if line.startswith("swept "))
-    if swept != runs:
-        raise BenchError(f"ngspice finished {swept} of {runs} sweeps")
 
 
 def read_sweep(path):

@@ -69,7 +69,7 @@ def read_card(path):
     return params
 
 
-def ramp_deck(header, netlist, monitor, rates, osdi=None):
+def ramp_deck(header, netlist, monitor, rates, folder, osdi=None):
     """Falling and rising ramps at each rate, through the testbench's supply resistor."""
     lines = [
         "* BOORA trip against supply ramp rate",
@@ -98,7 +98,7 @@ def ramp_deck(header, netlist, monitor, rates, osdi=None):
                 f"alterparam rising = {rising}",
                 "reset",
                 f"tran {step:g} {stop:g} 0 {step:g}",
-                f"wrdata {{folder}}/ramp_{'rise' if rising else 'fall'}_{rate:g}.dat v(VDD) v(RESET_N)",
+                f"wrdata {folder}/ramp_{'rise' if rising else 'fall'}_{rate:g}.dat v(VDD) v(RESET_N)",
                 "destroy all",
             ]
     lines += ["quit", ".endc", ".end", ""]
@@ -154,9 +154,9 @@ def ramp_rate(run, out, corners=CORNERS, osdi=model.MODEL_OSDI):
                                        ("transistors", model.MONITOR, TRANSISTOR_RATES)):
             folder = out / "ramp_rate" / corner / source
             folder.mkdir(parents=True, exist_ok=True)
-            deck = ramp_deck(files["header.spice"], files["cells.spice"], monitor, rates,
+            deck = ramp_deck(files["header.spice"], files["cells.spice"], monitor, rates, folder,
                              osdi=Path(osdi).resolve() if source == "model" else None)
-            model.simulate(deck.replace("{folder}", str(folder)), folder, "ramp")
+            model.simulate(deck, folder, "ramp")
             trips = ramp_trips(folder, rates)
             for rate, (fall_v, rise_v) in trips.items():
                 rows.append((corner, source, rate, fall_v, rise_v))
@@ -212,7 +212,7 @@ def read_spread(run):
     return spread
 
 
-def yield_deck(header, params_list, folder, osdi, profile):
+def yield_deck(header, params_list, folder, osdi, profile, name):
     """Every sample as its own model instance on one supply, so that one run serves them all."""
     lines = ["* BOORA model samples", f".include {header}"]
     for index, params in enumerate(params_list):
@@ -230,7 +230,7 @@ def yield_deck(header, params_list, folder, osdi, profile):
         *model.control_lines(),
         f"pre_osdi {osdi}",
         f"tran {PROFILES[profile]['step']} {PROFILES[profile]['stop']} 0 {PROFILES[profile]['step']}",
-        f"wrdata {folder}/{profile}.dat v(VDD) {names}",
+        f"wrdata {folder}/{name}.dat v(VDD) {names}",
         "quit", ".endc", ".end", "",
     ]
     return "\n".join(lines)
@@ -251,8 +251,7 @@ def simulate_chunk(header, params_list, folder, osdi, first):
     columns = ["v(vdd)"] + [f"v(out_{index})" for index in range(len(params_list))]
     for profile in PROFILES:
         name = f"{profile}_{first}"
-        deck = yield_deck(header, params_list, folder, osdi, profile).replace(
-            f"{folder}/{profile}.dat", f"{folder}/{name}.dat")
+        deck = yield_deck(header, params_list, folder, osdi, profile, name)
         model.simulate(deck, folder, name)
         tables[profile] = model.read_table(Path(folder) / f"{name}.dat", ["time"] + columns)
         (Path(folder) / f"{name}.dat").unlink()

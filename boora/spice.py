@@ -33,7 +33,8 @@ def run(deck_text, folder, name, simulator=SIMULATOR, on_line=None):
     return returncode, log
 
 
-def check_log(returncode, log):
+def check_log(returncode, log, marker=None, runs=None):
+    """Fail on a bad exit, an empty log or a reported error, and on fewer than runs lines starting marker."""
     if returncode != 0:
         raise SimulationError(f"ngspice exited with status {returncode}")
     if not log.strip():
@@ -42,6 +43,10 @@ def check_log(returncode, log):
         lowered = line.lower()
         if "error" in lowered or "abort" in lowered or ("meas" in lowered and "failed" in lowered):
             raise SimulationError(f"ngspice reported: {line.strip()}")
+    if marker is not None:
+        swept = sum(1 for line in log.splitlines() if line.startswith(marker))
+        if swept != runs:
+            raise SimulationError(f"ngspice finished {swept} of {runs} sweeps")
 
 
 def read_table(path, columns):

@@ -148,12 +148,9 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
 
 def check_log(returncode, log, runs):
     try:
-        spice.check_log(returncode, log)
+        spice.check_log(returncode, log, marker="swept code ", runs=runs)
     except spice.SimulationError as error:
         raise SearchError(str(error)) from None
-    swept = sum(1 for line in log.splitlines() if line.startswith("swept code "))
-    if swept != runs:
-        raise SearchError(f"ngspice finished {swept} of {runs} sweeps")
 
 
 def read_sweep(path):
