@@ -7,56 +7,86 @@ BOORA power-on hold
 .param stop = 0
 .csparam ramp_time = {ramp}
 .csparam tstop = {1.2 * ramp + 50u}
-
-* slow sweep (slow = 1): 1 mV/us to 1.50 V, then through the rising trip at 0.05 mV/us;
-* otherwise a ramp from 0 V to the corner supply, or to {stop} where it is set
-.param slow = 1
 .param supply = {vdd}
 .param top = {stop > 0 ? stop : supply}
 .csparam top_v = {top}
-.param t1 = {slow ? 1500u : ramp}
-.param v1 = {slow ? 1.50 : top}
-.param t2 = {slow ? 5900u : ramp + 1u}
-.param v2 = {slow ? 1.72 : top}
-vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2})
+
+* supply corners, set from the control block for each run
+* The first run powers up to 1.45 V and ramps at 1 mV/us to 1.75 V, which places the rising trip.
+.param t1 = 20u
+.param v1 = 1.45
+.param t2 = 50u
+.param v2 = 1.45
+.param t3 = 60u
+.param v3 = 1.45
+.param t4 = 360u
+.param v4 = 1.75
+vsup sup 0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4})
 
 .control
 set num_threads=1
-save v(VDD) v(RESET_N) v(xdut.hold) v(xdut.xstage2.cs) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(VDD) v(RESET_N)
 
-* Take the static figures from the slow sweep. A DC sweep can jump branches inside the hysteresis.
-tran 1u 5900u 0 2u
-
-* static rising trip
+* place the static rising trip
+tran 1u 360u 0 5u
 let half = v(RESET_N) - 0.5 * v(VDD)
-meas tran t_static when half=0 rise=1 td=1500u
+meas tran low_level find v(RESET_N) at=55u
+if low_level > 0.2
+  echo "por: RESET_N is not low at 1.45 V"
+  quit 1
+end
+meas tran t_placed when half=0 rise=1 td=60u
+meas tran placed_v find v(VDD) at=t_placed
+
+* Cross it at 0.05 mV/us from 25 mV below the placed value. The 1 mV/us run reads high by the
+* comparator's lag and the release time, so the static trip lies below it.
+let start = placed_v - 0.025
+let finish = start + 0.035
+let tslow = 70u + 0.035 / 50
+set start = "$&start"
+alterparam t3 = 70u
+alterparam v3 = $&start
+alterparam t4 = $&tslow
+alterparam v4 = $&finish
+reset
+tran 1u $&tslow 0 5u
+let half = v(RESET_N) - 0.5 * v(VDD)
+meas tran approach_level find v(RESET_N) at=70u
+if approach_level > 0.2
+  echo "por: RESET_N rose on the approach, before the slow ramp"
+  quit 1
+end
+meas tran t_static when half=0 rise=1 td=70u
 meas tran static_rise_v find v(VDD) at=t_static
+if static_rise_v < $start + 0.005
+  echo "por: RESET_N rose within 5 mV of the start of the slow ramp, at $&static_rise_v V"
+  quit 1
+end
 set static_rise = "$&static_rise_v"
 
-* hold release
-let hold_half = v(xdut.hold) - 0.5 * v(VDD)
-meas tran t_hold when hold_half=0 fall=1 td=400u
-meas tran hold_v find v(VDD) at=t_hold
-
-* lowest valid supply: branch nodes 4 mV apart, and no false "good" from the raw stage-2 decision
-let branch = v(xdut.xcore.a) - v(xdut.xcore.b) - 4m
-meas tran t_branch when branch=0 rise=last td=10u to=1500u
-meas tran valid_branch_v find v(VDD) at=t_branch
-let false_good = (v(xdut.xstage2.cs) gt 0.5 * v(VDD)) * (v(VDD) lt $static_rise - 0.05) * v(VDD)
-let valid_ok_v = vecmax(false_good)
-let valid_v = valid_branch_v
-if valid_ok_v > valid_v
-  let valid_v = valid_ok_v
-end
-let hold_margin = 1000 * (hold_v - valid_v)
-echo "valid_v = $&valid_v"
-echo "hold_margin_mv = $&hold_margin"
-
-* power-up ramp, window from 0.8 V to the static rising trip or to the end of a ramp that stops below it
-alterparam slow = 0
+* power-up ramp from 0 V to the corner supply, or to {stop} where it is set
+let ramp_end = ramp_time
+let hold_start = ramp_time + 1u
+let hold_mid = ramp_time + 2u
+let hold_end = ramp_time + 3u
+alterparam t1 = $&ramp_end
+alterparam v1 = $&top_v
+alterparam t2 = $&hold_start
+alterparam v2 = $&top_v
+alterparam t3 = $&hold_mid
+alterparam v3 = $&top_v
+alterparam t4 = $&hold_end
+alterparam v4 = $&top_v
 reset
+* Bound the step only as the ramp requires. Past the ramp the supply is flat, so the step control
+* alone resolves the release.
 let tmax = ramp_time / 2000
+if tmax < 50n
+  let tmax = 50n
+end
 tran 10n $&tstop 0 $&tmax
+
+* window from 0.8 V to the static rising trip, or to the end of a ramp that stops below it
 meas tran t_start when v(VDD)=0.8 rise=1
 if top_v > $static_rise
   meas tran t_stop when v(VDD)=$static_rise rise=1
@@ -65,19 +95,30 @@ else
 end
 meas tran reset_n_max_v max v(RESET_N) from=t_start to=t_stop
 
-* RESET_N must rise exactly once after 0.8 V, and only once the rail has passed the trip
-let high = (v(RESET_N) gt 0.5 * v(VDD)) * (time gt t_start)
+* count the edges of RESET_N after 0.8 V, from its level when the rail passed 0.8 V
+meas tran start_v find v(RESET_N) at=t_start
+let high = v(RESET_N) gt 0.5 * v(VDD)
+let opened = time gt t_start
+let high = high * opened + (start_v gt 0.4) * (1 - opened)
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]
 let releases = mean(after gt before) * (points - 1)
+let falls = mean(after lt before) * (points - 1)
 echo "releases = $&releases"
+echo "falls = $&falls"
+
+* supply at the release, above the static trip
 if releases > 0
   meas tran t_release when v(RESET_N)=0.9 rise=1 td=t_start
   meas tran release_supply_v find v(VDD) at=t_release
   let release_margin = 1000 * (release_supply_v - $static_rise)
   echo "release_margin_mv = $&release_margin"
 end
+
+* RESET_N at the end of the run
+let end_v = v(RESET_N)[length(v(RESET_N)) - 1]
+echo "end_v = $&end_v"
 .endc
 
 .end

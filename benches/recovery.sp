@@ -8,13 +8,15 @@ BOORA release after a brown-out
 .param back = 0
 .param edge = 100n
 .param level = {back > 0 ? back : vdd}
-.csparam dip_start = 200u
-.csparam dip_end = {200u + 2 * edge + dwell}
+.param start = 60u
+.csparam dip_start = {start}
+.csparam dip_end = {start + 2 * edge + dwell}
 
-* power-up to the corner supply, a dip to {low} for {dwell} with {edge} edges at 200 us, then a
-* return to the corner supply, or to {back} where it is set, held for 100 us
-vsup sup 0 pwl(0 0 20u {vdd} 200u {vdd} {200u + edge} {low} {200u + edge + dwell} {low}
-+ {200u + 2 * edge + dwell} {level})
+* power-up to the corner supply, a dip to {low} for {dwell} with {edge} edges at 60 us, once the
+* release after the power-up has settled, then a return to the corner supply, or to {back} where
+* it is set, held for 100 us
+vsup sup 0 pwl(0 0 20u {vdd} {start} {vdd} {start + edge} {low} {start + edge + dwell} {low}
++ {start + 2 * edge + dwell} {level})
 
 .control
 set num_threads=1
@@ -23,19 +25,22 @@ let tstop = dip_end + 100u
 tran 2n $&tstop 0 0.2u
 
 * check that the part came up
-meas tran up_level find v(RESET_N) at=199u
+let up_time = dip_start - 1u
+meas tran up_level find v(RESET_N) at=$&up_time
 if up_level < 1.5
   echo "recovery: RESET_N did not rise before the dip"
   quit 1
 end
 
-* count the rising edges of RESET_N from the start of the dip
+* count the edges of RESET_N from the start of the dip, where it is high
 let high = (v(RESET_N) gt 0.5 * v(VDD)) * (time gt dip_start) + (time le dip_start)
 let points = length(high)
 let before = high[0,points-2]
 let after = high[1,points-1]
 let releases = mean(after gt before) * (points - 1)
+let falls = mean(after lt before) * (points - 1)
 echo "releases = $&releases"
+echo "falls = $&falls"
 
 * lowest supply at a release; the return level where there was none
 let rising = (after gt before) * v(VDD)[1,points-1] + (after le before) * 10
@@ -45,8 +50,9 @@ if releases = 0
 end
 echo "release_v = $&release_v"
 
-* RESET_N after the return, which must be low when there was no release
-meas tran end_v find v(RESET_N) at=$&tstop
+* RESET_N at the end, high after a return above the rising trip and low after one inside the band
+let end_v = v(RESET_N)[length(v(RESET_N)) - 1]
+echo "end_v = $&end_v"
 .endc
 
 .end

@@ -6,62 +6,96 @@ BOORA trip points from slow supply crossings
 .param rate = 0.05
 .csparam crossing_rate = {rate}
 
-* power-up to 1.85 V, then a fast approach and a slow crossing at {rate} mV/us
-* Falling run: 1.70 V down to 1.50 V. Rising run: a dip to 1.42 V, a fast approach to 10 mV below
-* the falling trip just measured, then 150 mV up.
+* supply corners after the power-up to 1.85 V, set from the control block for each run
+* The first run approaches 1.70 V and falls at 1 mV/us to 1.45 V, which places the falling trip.
 .param va = 1.70
-.param vb = 1.50
-.param vc = 1.42
-.param vd = 1.42
-.param d1 = {0.2 / rate * 1e-3}
-.param d2 = 10u
-vsup sup 0 pwl(0 0 20u 1.85 100u 1.85 110u {va} {110u + d1} {vb} {120u + d1} {vc} {120u + d1 + d2} {vd})
+.param tb = 360u
+.param vb = 1.45
+.param tc = 370u
+.param vc = 1.45
+.param td = 380u
+.param vd = 1.45
+vsup sup 0 pwl(0 0 20u 1.85 100u 1.85 110u {va} {tb} {vb} {tc} {vc} {td} {vd})
 
 .control
 set num_threads=1
 save v(VDD) v(RESET_N)
 
-* falling run
-let fall_span = 0.2 / crossing_rate * 1e-3
-let tstop = 130u + fall_span
-tran 0.5u $&tstop 0 2u
-
-* check that the part came up
+* place the falling trip
+tran 1u 365u 0 5u
 meas tran up_level find v(RESET_N) at=100u
 if up_level < 1.5
   echo "trip: RESET_N did not rise after power-up"
   quit 1
 end
-
-* falling crossing of half the supply, after the approach
 let half = v(RESET_N) - 0.5 * v(VDD)
-meas tran t_fall when half=0 fall=1 td=100u
+meas tran t_placed when half=0 fall=1 td=100u
+meas tran placed_v find v(VDD) at=t_placed
+
+* falling run: from 25 mV above the placed trip down 35 mV at {rate} mV/us
+let fall_top = placed_v + 0.025
+let fall_bottom = fall_top - 0.035
+let fall_end = 110u + 0.035 / crossing_rate * 1e-3
+let flat_1 = fall_end + 1u
+let flat_2 = fall_end + 2u
+let tstop = fall_end + 5u
+set fall_top = "$&fall_top"
+alterparam va = $&fall_top
+alterparam tb = $&fall_end
+alterparam vb = $&fall_bottom
+alterparam tc = $&flat_1
+alterparam vc = $&fall_bottom
+alterparam td = $&flat_2
+alterparam vd = $&fall_bottom
+reset
+tran 1u $&tstop 0 5u
+
+* falling crossing of half the supply, settled after the approach
+let half = v(RESET_N) - 0.5 * v(VDD)
+meas tran approach_level find v(RESET_N) at=110u
+if approach_level < 1.5
+  echo "trip: RESET_N fell on the approach, above $fall_top V"
+  quit 1
+end
+let below = (half lt 0) * (time gt 110u)
+if vecmax(below) = 0
+  echo "trip: RESET_N did not fall on the slow ramp"
+  quit 1
+end
+meas tran t_fall when half=0 fall=1 td=110u
 meas tran fall_v find v(VDD) at=t_fall
-if fall_v > 1.695
-  echo "trip: RESET_N fell on the approach, at $&fall_v V"
+if fall_v > $fall_top - 0.005
+  echo "trip: RESET_N fell within 5 mV of the start of the slow ramp, at $&fall_v V"
   quit 1
 end
 
-* rising run from 10 mV below the falling trip
+* rising run: a dip to 1.42 V, a fast approach to 10 mV below the falling trip just measured,
+* then 70 mV up at {rate} mV/us, which covers up to 60 mV of hysteresis
 set fall = "$&fall_v"
-let start = fall_v - 0.01
-let top = start + 0.15
-let rise_span = 0.15 / crossing_rate * 1e-3
-let tstop = 130u + 30u + rise_span
+let rise_start = fall_v - 0.01
+let rise_top = rise_start + 0.07
+let rise_end = 140u + 0.07 / crossing_rate * 1e-3
+let tstop = rise_end + 5u
 alterparam va = 1.42
+alterparam tb = 130u
 alterparam vb = 1.42
-alterparam d1 = 30u
-alterparam vc = $&start
-alterparam vd = $&top
-alterparam d2 = $&rise_span
+alterparam tc = 140u
+alterparam vc = $&rise_start
+alterparam td = $&rise_end
+alterparam vd = $&rise_top
 reset
-tran 0.5u $&tstop 0 2u
+tran 1u $&tstop 0 5u
 
 * rising crossing, which must come after the approach
 let half = v(RESET_N) - 0.5 * v(VDD)
-meas tran low_level find v(RESET_N) at=140u
+meas tran low_level find v(RESET_N) at=125u
 if low_level > 0.2
   echo "trip: RESET_N did not fall in the dip before the rising run"
+  quit 1
+end
+let above = (half gt 0) * (time gt 130u)
+if vecmax(above) = 0
+  echo "trip: RESET_N did not rise within 60 mV above the falling trip"
   quit 1
 end
 meas tran t_rise when half=0 rise=1 td=100u

@@ -14,6 +14,7 @@ MONITOR = ROOT / "ip" / "boora.spice"
 TESTBENCH = ROOT / "benches" / "testbench.spice"
 
 TARGET_V = 1.600
+NOMINAL_STEP_V = 0.008
 CODES = tuple(range(-8, 8))
 TEMPERATURES = (-40, 0, 27, 65, 105)
 TRIM_TEMPERATURE = 27
@@ -31,7 +32,7 @@ SLOW_SPAN_V = 0.035
 SLOW_RATE = 50.0
 WINDOW_ABOVE_V = 0.025
 STEP_S = 0.5e-6
-MAX_STEP_S = 1e-6
+MAX_STEP_S = 2e-6
 
 # A trip this close to the top of the slow ramp may still carry the approach
 SETTLE_V = 5e-3
@@ -71,10 +72,6 @@ def decode_levels(levels, supply):
 
 def run_plan():
     return [(code, temp) for temp in TEMPERATURES for code in CODES]
-
-
-def trim_plan():
-    return [(code, TRIM_TEMPERATURE) for code in CODES]
 
 
 def check_plan(code):
@@ -254,14 +251,37 @@ def run_search(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, si
 
 def search_part(folder, header, netlist, monitor=MONITOR, testbench=TESTBENCH, simulator=SIMULATOR,
                 report=progress):
-    # every code at the trim temperature, then the chosen code at the others
-    trips = run_search(folder, header, netlist, monitor, testbench, simulator, report,
-                       plan=trim_plan(), name="trim_codes")
-    code = best_code(trips)
+    def sweep(plan, name):
+        return run_search(folder, header, netlist, monitor, testbench, simulator, report, plan=plan, name=name)
+
+    # the untrimmed code and the nearest code at the trim temperature, then that code at the others
+    trips, code = walk_to_nearest(sweep)
     report(f"code {code} is nearest {TARGET_V:.3f} V at {TRIM_TEMPERATURE} C")
-    trips.update(run_search(folder, header, netlist, monitor, testbench, simulator, report,
-                            plan=check_plan(code), name="trim_check"))
+    trips.update(sweep(check_plan(code), "trim_check"))
     return trips
+
+
+def walk_to_nearest(sweep):
+    """Sweep code 0, then the code that the nominal step predicts and its neighbours, until the nearest is bracketed."""
+    trips = sweep([(0, TRIM_TEMPERATURE)], "trim_untrimmed")
+    centre = predicted_code(trips[0, TRIM_TEMPERATURE])
+    for round_number in range(1, len(CODES) + 1):
+        plan = neighbour_plan(trips, centre)
+        if not plan:
+            return trips, centre
+        trips.update(sweep(plan, f"trim_codes_{round_number}"))
+        centre = nearest_code(trips)
+    raise SearchError("the walk to the nearest code did not settle")
+
+
+def predicted_code(untrimmed_v):
+    code = round((TARGET_V - untrimmed_v) / NOMINAL_STEP_V)
+    return min(max(code, CODES[0]), CODES[-1])
+
+
+def neighbour_plan(trips, centre):
+    return [(code, TRIM_TEMPERATURE) for code in (centre - 1, centre, centre + 1)
+            if code in CODES and (code, TRIM_TEMPERATURE) not in trips]
 
 
 # Figures
@@ -331,8 +351,22 @@ def part_error_mv(trips, code):
     return float(max(abs(trips[code, temp] - TARGET_V) for temp in TEMPERATURES) * 1e3)
 
 
+def nearest_code(trips):
+    swept = [code for code in CODES if (code, TRIM_TEMPERATURE) in trips]
+    if not swept:
+        raise SearchError(f"no trip at {TRIM_TEMPERATURE} C")
+    for code in swept:
+        check_trip(code, TRIM_TEMPERATURE, trips[code, TRIM_TEMPERATURE])
+    return min(swept, key=lambda code: abs(trips[code, TRIM_TEMPERATURE] - TARGET_V))
+
+
 def part_figures(trips):
-    code = best_code(trips)
+    code = nearest_code(trips)
+    unswept = [other for other in (code - 1, code + 1) if other in CODES and (other, TRIM_TEMPERATURE) not in trips]
+    if unswept:
+        raise SearchError(f"code {code} is nearest, but code {unswept[0]} was not swept at {TRIM_TEMPERATURE} C")
+    if (0, TRIM_TEMPERATURE) not in trips:
+        raise SearchError(f"no trip at {TRIM_TEMPERATURE} C for code 0")
     return {
         "untrimmed_v": float(trips[0, TRIM_TEMPERATURE]),
         "code": code,

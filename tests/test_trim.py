@@ -180,8 +180,48 @@ def test_part_error_first_and_last_temperature():
 
 
 def test_part_plans():
-    assert trim.trim_plan() == [(code, 27) for code in CODES]
     assert trim.check_plan(-5) == [(-5, temp) for temp in (-40, 0, 65, 105)]
+    assert trim.neighbour_plan({(-6, 27): 1.55}, -5) == [(-5, 27), (-4, 27)]
+    assert trim.neighbour_plan({}, 7) == [(6, 27), (7, 27)]
+    assert trim.neighbour_plan({}, -8) == [(-8, 27), (-7, 27)]
+
+
+@pytest.mark.parametrize("untrimmed, code", [(1.6235, -3), (1.6, 0), (1.5, 7), (1.75, -8), (1.597, 0), (1.603, 0)])
+def test_predicted_code(untrimmed, code):
+    assert trim.predicted_code(untrimmed) == code
+
+
+def walk(trips):
+    swept = []
+
+    def sweep(plan, name):
+        swept.extend(plan)
+        return {key: trips[key] for key in plan}
+
+    found, code = trim.walk_to_nearest(sweep)
+    assert set(found) == set(swept)
+    return code, swept
+
+
+@pytest.mark.parametrize("base, step", [(1.6235, 0.008), (1.6235, 0.005), (1.6235, 0.012), (1.58, 0.004),
+                                        (1.50, 0.008), (1.70, 0.008), (1.6, 0.008)])
+def test_walk_finds_the_code_of_a_full_sweep(base, step):
+    trips = flat_trips(base, step)
+    nearest = min(CODES, key=lambda code: abs(trips[code, 27] - 1.6))
+    code, swept = walk(trips)
+    assert code == nearest
+    assert len(swept) < len(CODES)
+    assert all(temp == 27 for _, temp in swept)
+    assert (0, 27) in swept
+
+
+def test_walk_follows_the_measured_trips_not_the_prediction():
+    # A step of a third of the nominal one puts the predicted code far off; the walk must still end
+    # at the code nearest 1.600 V.
+    trips = flat_trips(1.619, 0.008 / 3)
+    code, swept = walk(trips)
+    assert code == -7
+    assert (-8, 27) in swept and (-6, 27) in swept
 
 
 def test_part_missing_temperature_raises():
@@ -191,8 +231,14 @@ def test_part_missing_temperature_raises():
 
 
 def test_part_missing_code_at_trim_temperature_raises():
-    trips = {key: value for key, value in flat_trips(1.6).items() if key != (7, 27)}
-    with pytest.raises(SearchError, match="code 7"):
+    trips = {key: value for key, value in flat_trips(1.6).items() if key != (1, 27)}
+    with pytest.raises(SearchError, match="code 1 was not swept"):
+        trim.part_figures(trips)
+
+
+def test_part_missing_untrimmed_code_raises():
+    trips = {key: value for key, value in flat_trips(1.5).items() if key != (0, 27)}
+    with pytest.raises(SearchError, match="code 0"):
         trim.part_figures(trips)
 
 
@@ -381,7 +427,8 @@ def test_part_search_on_behavioural_monitor(tmp_path):
     lines = []
     trips = trim.search_part(tmp_path, CASES / "header.spice", CASES / "cells.spice", CASES / "monitor.spice",
                              report=lines.append)
-    assert sorted(trips) == sorted(trim.trim_plan() + trim.check_plan(-3))
+    swept = [(0, 27), (-4, 27), (-3, 27), (-2, 27)] + trim.check_plan(-3)
+    assert sorted(trips) == sorted(swept)
     assert "code -3 is nearest 1.600 V at 27 C" in lines
     figures = trim.part_figures(trips)
     assert figures["code"] == -3
