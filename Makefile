@@ -5,7 +5,7 @@ BENCH ?= function
 CORNER ?= tt
 
 .PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings model-fit ramp-rate yield \
-	dvbe plots pending clean
+	dvbe plots pending clean race-edge
 
 all: test
 
@@ -52,9 +52,13 @@ rate-check:
 step-worst:
 	signoff sim $(CONFIG) step --corner slow_cold --at trim=8 --at low=1.5 --at edge=100n
 
+# dips that arrive within a few nanoseconds of the end of the release time at the 1.71 V corners
+race-edge:
+	python3 -m boora.race_edge
+
 # shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings:
-	signoff sim benches/crossings.toml trip por step recovery dip iq function --samples 0 \
+	signoff sim benches/crossings.toml trip por step recovery dip race valid hold iq function --samples 0 \
 	  --corner slow_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings
 
 # model fitted at every corner, from block runs on the drawn core

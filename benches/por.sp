@@ -11,8 +11,10 @@ BOORA power-on hold
 .param top = {stop > 0 ? stop : supply}
 .csparam top_v = {top}
 
-* supply corners, set from the control block for each run
+* supply corners
 * The first run powers up to 1.45 V and ramps at 1 mV/us to 1.75 V, which places the rising trip.
+* Later runs rewrite the corners with alter, which keeps the parsed circuit. A reset would read
+* the netlist and the models again, 0.3 s a run.
 .param t1 = 20u
 .param v1 = 1.45
 .param t2 = 50u
@@ -44,11 +46,7 @@ let start = placed_v - 0.025
 let finish = start + 0.035
 let tslow = 70u + 0.035 / 50
 set start = "$&start"
-alterparam t3 = 70u
-alterparam v3 = $&start
-alterparam t4 = $&tslow
-alterparam v4 = $&finish
-reset
+alter @vsup[pwl] = [ 0 0 20u 1.45 50u 1.45 70u $&start $&tslow $&finish ]
 tran 1u $&tslow 0 5u
 let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran approach_level find v(RESET_N) at=70u
@@ -69,15 +67,7 @@ let ramp_end = ramp_time
 let hold_start = ramp_time + 1u
 let hold_mid = ramp_time + 2u
 let hold_end = ramp_time + 3u
-alterparam t1 = $&ramp_end
-alterparam v1 = $&top_v
-alterparam t2 = $&hold_start
-alterparam v2 = $&top_v
-alterparam t3 = $&hold_mid
-alterparam v3 = $&top_v
-alterparam t4 = $&hold_end
-alterparam v4 = $&top_v
-reset
+alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&top_v $&hold_end $&top_v ]
 * Bound the step only as the ramp requires. Past the ramp the supply is flat, so the step control
 * alone resolves the release.
 let tmax = ramp_time / 2000

@@ -6,8 +6,10 @@ BOORA trip points from slow supply crossings
 .param rate = 0.05
 .csparam crossing_rate = {rate}
 
-* supply corners after the power-up to 1.85 V, set from the control block for each run
+* supply after the power-up to 1.85 V
 * The first run approaches 1.70 V and falls at 1 mV/us to 1.45 V, which places the falling trip.
+* Later runs rewrite the corners with alter, which keeps the parsed circuit. A reset would read
+* the netlist and the models again, 0.3 s a run.
 .param va = 1.70
 .param tb = 360u
 .param vb = 1.45
@@ -40,14 +42,7 @@ let flat_1 = fall_end + 1u
 let flat_2 = fall_end + 2u
 let tstop = fall_end + 5u
 set fall_top = "$&fall_top"
-alterparam va = $&fall_top
-alterparam tb = $&fall_end
-alterparam vb = $&fall_bottom
-alterparam tc = $&flat_1
-alterparam vc = $&fall_bottom
-alterparam td = $&flat_2
-alterparam vd = $&fall_bottom
-reset
+alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u $&fall_top $&fall_end $&fall_bottom $&flat_1 $&fall_bottom $&flat_2 $&fall_bottom ]
 tran 1u $&tstop 0 5u
 
 * falling crossing of half the supply, settled after the approach
@@ -76,14 +71,7 @@ let rise_start = fall_v - 0.01
 let rise_top = rise_start + 0.07
 let rise_end = 140u + 0.07 / crossing_rate * 1e-3
 let tstop = rise_end + 5u
-alterparam va = 1.42
-alterparam tb = 130u
-alterparam vb = 1.42
-alterparam tc = 140u
-alterparam vc = $&rise_start
-alterparam td = $&rise_end
-alterparam vd = $&rise_top
-reset
+alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u 1.42 130u 1.42 140u $&rise_start $&rise_end $&rise_top ]
 tran 1u $&tstop 0 5u
 
 * rising crossing, which must come after the approach

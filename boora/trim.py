@@ -86,6 +86,22 @@ def ramp_end_s(span, rate):
     return RAMP_START_S + span / rate
 
 
+def pin_alters(pattern):
+    lines = []
+    for bit in range(4):
+        high = (pattern >> bit) & 1
+        lines += [
+            f"alter rt{bit}u = {1e3 if high else 1e12:g}",
+            f"alter rt{bit}d = {1e12 if high else 1e3:g}",
+        ]
+    return lines
+
+
+def ramp_alter(top, bottom, span, rate):
+    return (f"alter @vsup[pwl] = [ 0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} "
+            f"{APPROACH_S + 10e-6:g} {top} {RAMP_START_S:g} {top} {ramp_end_s(span, rate):g} {bottom} ]")
+
+
 def build_deck(header, netlist, monitor, testbench, folder, plan):
     fast_stop = ramp_end_s(FAST_SPAN_V, FAST_RATE) + 5e-6
     slow_stop = ramp_end_s(SLOW_SPAN_V, SLOW_RATE) + 5e-6
@@ -100,6 +116,8 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
         f"vsup sup 0 pwl(0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} {APPROACH_S + 10e-6:g} {{top}}",
         f"+ {RAMP_START_S:g} {{top}} {{{RAMP_START_S:g} + span / rate}} {{top - span}})",
         "",
+        "* Each run rewrites the TRIM resistors and the supply corners with alter, which keeps the",
+        "* parsed circuit. A reset would read the netlist and the models again, 0.3 s a run.",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -108,30 +126,23 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
     saved = " ".join(f"v({node})" for node in SAVED)
     for code, temp in plan:
         pattern = trim_pattern(code)
+        lines += ["", f"* code {code} at {temp} C, fast ramp"]
+        lines += pin_alters(pattern)
         lines += [
-            "",
-            f"* code {code} at {temp} C, fast ramp",
-            f"alterparam trim={pattern}",
-            f"alterparam top={HIGH_V}",
-            f"alterparam span={FAST_SPAN_V}",
-            f"alterparam rate={FAST_RATE:g}",
-            "reset",
+            ramp_alter(HIGH_V, f"{HIGH_V - FAST_SPAN_V:g}", FAST_SPAN_V, FAST_RATE),
             f"set temp = {temp}",
             f"tran {STEP_S:g} {fast_stop:g} 0 {MAX_STEP_S:g}",
             "let margin = v(reset_n) - 0.5 * v(vdd)",
             f"meas tran fast_time when margin=0 fall=1 td={RAMP_START_S:g}",
             "meas tran fast_trip find v(vdd) at=fast_time",
             f"let window_top = fast_trip + {WINDOW_ABOVE_V}",
+            f"let window_bottom = window_top - {SLOW_SPAN_V}",
             'set window_top = "$&window_top"',
+            'set window_bottom = "$&window_bottom"',
             "destroy all",
             "",
             "* slow ramp through the window",
-            f"alterparam trim={pattern}",
-            "alterparam top=$window_top",
-            f"alterparam span={SLOW_SPAN_V}",
-            f"alterparam rate={SLOW_RATE:g}",
-            "reset",
-            f"set temp = {temp}",
+            ramp_alter("$window_top", "$window_bottom", SLOW_SPAN_V, SLOW_RATE),
             f"tran {STEP_S:g} {slow_stop:g} 0 {MAX_STEP_S:g}",
             f"wrdata {data_path(folder, code, temp)} {saved}",
             "destroy all",

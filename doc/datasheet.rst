@@ -365,8 +365,13 @@ An ideal 12:1 pair gives 214.1 uV/C (k/q ln 12), which the measurement code reco
 pair in its tests. The kit's PNP model adds about 3 uV/C. Scratch decks of the pair with the model's
 parameters removed one at a time (not kept) traced most of it to the reverse Early voltage
 (VAR = 4.3 V): Q1 sits 65 mV higher in VBE than the twelve and loses about 1.8% more collector current,
-so the pair reads as a ratio of about 12.4. The row dvbe_ratio holds the implied ratio between 11 and 14
-at every corner, which catches a PNP array that is wired wrongly.
+so the pair reads as a ratio of about 12.4.
+
+One unit more or less moves the ratio by about one. The same bench on copies of commit aa47230 with
+one Q12 unit drawn as a dummy read 11.37 to 11.42 at the five corners (209.5 to 209.9 uV/C), and with
+a rim dummy drawn as a thirteenth unit 13.47 to 13.53 (224.1 to 224.5 uV/C). The row dvbe_ratio
+holds the implied ratio between 11.9 and 12.95 at every corner, about halfway to each, so an array
+with one unit wired wrongly fails it.
 
 Model
 -----

@@ -211,3 +211,106 @@ rows that now cover them are listed below.
      - minor
      - The README and the port table say that every TRIM pin must be driven to a rail.
      - Reading.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The monitor was reviewed again after its core was drawn and its model fitted, by reading the
+netlists, benches and layout script and by simulating suspected cases. No wrong RESET_N was found
+in the rows. The findings are blind spots of the benches, figures that no kept run made, the end
+codes of the trimmed window and one release race (R20), which was found by a case simulated beside
+the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The power-up, recovery and step benches counted only rising edges of RESET_N and never judged
+       its final level
+     - A release followed by RESET_N falling again and staying low passed por_releases, por_hold and
+       recovery_releases, and a second release during a held brown-out passed the response rows.
+     - serious
+     - The benches count falls as well as rises from the rail passing 0.8 V (or from the start of
+       the dip) and print RESET_N's last sample. The step bench prints how long RESET_N stays below
+       0.2 V after the step.
+     - Project rows ``por_falls``, ``por_falls_mismatch``, ``por_end_level``,
+       ``por_end_level_mismatch``, ``por_stalled_end``, ``step_held_low``,
+       ``step_held_low_deep``, ``step_held_low_edges``, ``recovery_falls``,
+       ``recovery_end_level``, ``recovery_in_band_falls`` and ``recovery_in_band_end``.
+   * - R15
+     - V_valid was read from cs against half the supply, and only on the way up
+     - ok is driven through the csn inverter, whose threshold at low supply is far from half the
+       supply. Downward margins of 186 mV (sf_cold, 105 C) and 195 mV (fast_hot, 27 C) lay below
+       the smallest reported 201 mV.
+     - serious
+     - The valid bench sweeps the rail from 1.5 V down to 0.3 V and back at 1 mV/us. V_valid is the
+       higher of the level where the branch nodes are 4 mV apart and the highest supply at which
+       csn reads good, read on each sweep, and the figure is the smaller of the two margins. The
+       plan's further condition, that the comparator settles within 2 us of a step at V_valid, is
+       not measured by this bench.
+     - ``hold_margin``, ``hold_margin_mismatch``
+   * - R16
+     - The mismatch rows of the hold ran only at each corner's own temperature
+     - The smallest nominal margins lie at fast_hot, 27 C and sf_cold, 105 C.
+     - moderate
+     - The valid bench takes about 1 s a run, so the mismatch row runs 30 samples at every corner
+       at -40, 27 and 105 C.
+     - ``hold_margin_mismatch``
+   * - R17
+     - dvbe_ratio could not catch a one-unit error of the PNP array
+     - Eleven units read 11.37 to 11.42 and thirteen 13.47 to 13.53, both inside the former 11 to
+       14 window.
+     - moderate
+     - Bounds of 11.9 and 12.95, about halfway to each, shown on copies with one unit moved
+       (PNP pair section of the datasheet).
+     - ``dvbe_ratio``
+   * - R18
+     - Figures that no kept run made
+     - The hold's own assertion time and its exception came from scratch decks, and the quiescent
+       current was simulated at tt only.
+     - moderate
+     - A bench of the hold block alone (hold), and the iq bench at every corner and -40, 27 and
+       105 C. The datasheet takes its worst current from that row.
+     - ``hold_assert``, ``quiescent_corners``
+   * - R19
+     - The trimmed window misses its stretch row at the end codes
+     - trip_trimmed_stretch read 14.25 to 14.87 mV at the five corners, code 0111 worst, because
+       R_th ran from 84.3 to 100.2 kohm over the codes and each code drifted with its own R_th.
+     - moderate
+     - Each trim bit switches a top segment and a matching bottom segment at the VSS end of Rb,
+       with a steeper bottom slope at negative codes, so R_th stays at 91.1 to 91.4 kohm over all
+       codes. This was the second of three attempts at the stretch row.
+     - ``trip_trimmed_stretch``, ``trip_trimmed_samples``; the attempts stand in signoff/pending.
+   * - R20
+     - A dip during the release time released RESET_N at the dip's level
+     - On a 20 us power-up, a 100 ns fall to 1.5 V held 0.5, 1.5 or 3 us and arriving 1 to 6 us
+       after the rail passes 1.70 V released RESET_N at 1.50 V in 14 of 180 runs, where the
+       release time ended before the comparator had seen the dip. A second cause was the deglitch
+       capacitor, returned to VDD only: a fast fall dragged the filter node across the Schmitt
+       trigger's falling threshold, which follows only about 0.46 of the rail.
+     - serious
+     - A drop detector in the output block (a pfet_01v8_lvt diode holding its gate on a 0.2 pF MIM
+       capacitor, mirrored 2:1 against its own sink) presets the filter node and so restarts the
+       release time. Its bias flows only while RESET_N is low and its pull-up is gated by RESET_N,
+       so the dip rejection after the release is unchanged. The deglitch capacitor is split 0.21 pF
+       to VDD and 0.31 pF to VSS, with the same total. Dips that arrive within a few nanoseconds of
+       the end of the release time are recorded by ``make race-edge`` (recorded runs).
+     - Project rows ``race_release_level`` and ``race_end_level``.
+   * - R21
+     - The decision chattered on slow rising crossings
+     - On slow rising crossings, while uv was still high in the release time, cs and ok toggled
+       15 times with a period of about 1.7 us. The release timer's sink had its gate on the shared
+       nbias, and each swing of its drain kicked the comparator's tail. Found while the trip bench
+       was made cheaper.
+     - moderate
+     - The sink takes its gate from its own small mirror of nbias, and ok now rises once. The
+       rising pass of the trip bench at tt, 27 C needs 725 time points instead of 1241, and the
+       rising trip moved 0.4 to 0.6 mV lower.
+     - ``trip_rise``, ``hysteresis`` and the time points of the trip bench (recorded runs).

@@ -49,7 +49,8 @@ Short trim steps
 The first divider used pfet_01v8 switches of 10/0.15. The trim bench at tt, on that uncommitted divider, gave 6.8 mV for bit 0 and
 14.8 mV for bit 1, and an 11 mV step from code -1 to 0. Each switch leaves about 430 ohm in series when
 it shorts its segment, which is a quarter of the 1.8 kohm unit of bit 0. The switches were widened to
-40/0.15 (about 110 ohm at tt, 12 Mohm off at ff and 105 C), and the trim bench at tt on commit 2d217fe then gave a step of
+40/0.15 (about 110 ohm at tt, and 1.3 Mohm off at ff and 105 C with the 22 mV that the
+hysteresis segment puts across it), and the trim bench at tt on commit 2d217fe then gave a step of
 8.13 mV with no step more than 0.94 mV from the fitted step.
 
 DC sweeps inside the hysteresis
@@ -165,3 +166,61 @@ waveform. Each temperature took 7 minutes and wrote 1.4 GB, because every sample
 forced the time step down for all of them. The samples now run 50 to a deck, four decks at a time,
 with the output kept at the 2 us print step (``.options interp``), and a corner's three
 temperatures take about 40 seconds in all.
+
+Trim drift that moved with the code
+-----------------------------------
+
+With the trim segments in the top leg alone, R_th ran from 84.3 to 100.2 kohm over the codes. The
+core draws its branch current through R_th, so each code had its own drift over temperature, and the
+trim bench on commit 2a120fd read 14.25 to 14.87 mV of trimmed error at the five corners (code 0111
+worst), against the 10 mV stretch row. Each trim bit now also switches a bottom segment at the VSS
+end of Rb, through an nfet whose gate sees the full supply, and R_th stays at 91.1 to 91.4 kohm over
+all codes. A single binary slope in Rb could not hold R_th and keep the 8 mV steps together, because
+Rb must fall faster per step at negative codes, so at negative codes each bit shorts further units
+through a second nfet on TRIM3. R_th was set at 91.2 kohm rather than at the former code-0 value of
+93 kohm, which left code 0 alone drifting 6.1 mV at tt. The trim bench then read 9.09 to 9.61 mV at
+the five corners, with steps of 7.0 to 8.9 mV.
+
+Valid supply read at the wrong node
+-----------------------------------
+
+The power-on bench took the lowest valid supply from cs against half the supply, on the way up only.
+ok is driven through the csn inverter, whose threshold at low supply is far from half the supply, so
+the bench read margins that were too large, most of all on the way down. The valid bench now sweeps
+the rail down from 1.5 V to 0.3 V and back, reads csn and the branch nodes on both sweeps, and takes
+the smaller margin. Its first cut swept down to 0.5 V only, and every run at 105 C failed its own
+check that the branch nodes had lost their 4 mV, because they still held it at 0.40 V there.
+
+Release during a dip in the release time
+----------------------------------------
+
+On a 20 us power-up with a 100 ns fall to 1.5 V arriving 1 to 6 us after the rail passed 1.70 V,
+RESET_N rose at 1.50 V in 14 of 180 runs of the race bench on commit 2a120fd (tt at -40 C, fast_hot at
+both temperatures, sf_cold). The release time ran out while the comparator was still inside its
+response time to the dip. A drop detector now presets the filter node on a fast fall and so restarts
+the release time. It is armed only while RESET_N is low. Four further faults were met on the way:
+
+- The deglitch capacitor returned to VDD alone, so a fast fall dragged the filter node down with
+  the rail, across the Schmitt trigger's falling threshold, which follows only about 0.46 of the
+  rail. A dip up to about 0.5 us before the end of the release time then released RESET_N on the
+  edge itself, at 1.51 to 1.55 V. The capacitor is now split 0.21 pF to VDD and 0.31 pF to VSS.
+- The first detector ran 25 nA into about 7 fF and took 150 to 200 ns, and its lvt output pfet of
+  0.42/0.35 leaked 0.85 uA into the filter node at ff and 105 C. It now runs about eight times the
+  current, drawn only while armed, with a 0.2 pF memory capacitor and a regular-threshold output
+  pfet.
+- A pull-up gated by released weakened itself as the Schmitt trigger began to flip, and in one run
+  the flip finished at the dip's floor. It is gated by RESET_N.
+- Two units of 1/1 against one unit set the detector's 2:1 ratio, because one 2/1 device against a
+  1/1 gives less than 2:1, and a detector stuck at "drop" would hold RESET_N low for good.
+
+Decision chatter on slow rising crossings
+-----------------------------------------
+
+While the trip bench was made cheaper, its rising pass at tt showed cs and ok toggling 15 times with
+a period of about 1.7 us before they settled high. uv is still high during the release time, so no
+hysteresis acts yet, and the release timer's sink, whose gate sat on the shared nbias, kicked the
+comparator's tail through its gate capacitance each time its drain swung. Isolating the sink's gate
+in a scratch copy removed the chatter. The sink now takes its gate from its own small mirror of
+nbias. A first mirror of 0.42/4 devices with the sink left at 1.25/4 shortened the release time at
+tt from 5.22 to 4.40 us, and sizing the mirror's diode instead left the hot corners 20% short, so
+the diode matches the input device and the sink is 1.12/4, which gives 5.21 us at tt.

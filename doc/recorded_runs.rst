@@ -205,3 +205,53 @@ dVBE of the core's PNPs
 ``make dvbe`` on commit 29edbe0 measured the PTAT slope of Q1 against the twelve at the balance of the
 branches: 217.09 to 217.47 uV/C over the five corners, an implied ratio of 12.42 to 12.47 and 65.0 mV
 of dVBE at 27 C. The per-corner table is in the PNP pair section of the datasheet.
+
+Bench cost against the figures
+------------------------------
+
+The trip, por, recovery, step and trim benches were made cheaper where their time went: the slow
+crossings, and the spans swept slowly far from a crossing. The trip and por benches now place each
+crossing with a pass at 1 mV/us and cross it at 0.05 mV/us only over 35 mV around the placed value,
+the power-up ramp of por runs with a time step bound of a two-thousandth of the ramp (at least
+50 ns), the dips and steps of recovery, step and dip start at 60 us instead of after a long settling
+time, and the trim search walks from the code that the nominal 8 mV step predicts to the two codes
+that bracket the target instead of sweeping every code. Each bench was run at tt on commit aa47230
+and on the same circuit with the new bench (commit 2a120fd) with ``signoff sim`` on the same
+8-core machine, which was shared with other runs, so the CPU times are a guide only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt, before
+     - CPU at tt, after
+     - Largest change of a figure
+   * - por (21 runs)
+     - 443 s
+     - 112 s
+     - static rising trip 0.1 mV; release margin 0.05 mV on 1 to 10 us ramps, 0.67 mV on the 1 ms ramp
+   * - trip
+     - not kept
+     - 10 to 20% less
+     - 0.2 mV (0.085 mV from the 5 us time step bound alone)
+   * - recovery
+     - 166 s
+     - 121 s
+     - none in the printed digits
+   * - step
+     - not kept
+     - not kept
+     - 3 ns of delay
+   * - trim
+     - 157 s
+     - 129 s
+     - 0.121 mV of any trip
+   * - trim_part (3 samples)
+     - 148 s
+     - 43 s
+     - same codes, errors within 0.07 mV
+
+The release margin of the 1 ms ramp is the one figure that moved by more than 0.5 mV. On that ramp
+the same bench gives 10.8 to 12.0 mV with the time step bound alone set between 0.25 and 2 us, so
+the figure carries about 1 mV of numerical spread, and the row it feeds (por_release_after_trip,
+at least 0 mV) is met by about 10 mV.

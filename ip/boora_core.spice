@@ -3,7 +3,7 @@
 .subckt boora_core VDD VSS vdiv nbias o1
 
 * branch resistors, 1.41/70 units (16.4 kohm) at a characterised width, interdigitated when drawn
-* R1a and R1b: 23 units each, so that (R1 + 2 R_th)/R2 centres the bow of the trip with R_th near 95 kohm
+* R1a and R1b: 23 units each, so that (R1 + 2 R_th)/R2 centres the bow of the trip with the divider's R_th of 91 kohm
 xr1a_1 vdiv na1 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70
 xr1a_2 na1 na2 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70
 xr1a_3 na2 na3 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70

@@ -12,23 +12,56 @@ xhn hold_n hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12
 xpi rail_low ok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load is the 440 kohm string only
 xni rail_low ok sink VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only, the sink limits
 
+* bias the release timer
+* The sink gets its own copy of nbias. Its drain swings the full rail, and with its gate on nbias
+* each swing kicked the comparator's tail, so ok chattered on slow rising crossings.
+xsr1 sink_ref nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 of a bias unit, least extra current
+xsr2 sink_ref sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, as xsr3
+xsr3 sink_bias sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with xsr2
+xsr4 sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsr1, so their narrow-width errors cancel over temperature
+
 * time the release
 * rail_low falls through a starved sink, so a good reading must last 3 to 8 us before the filter
 * node reaches the falling threshold, while a low reading recharges it through the resistors alone.
 * The sink follows the bias, as the tail does, so the release time tracks the comparator's settling.
-xsink sink nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ 0.31 of a bias unit, 4.5 us at tt
+xsink sink sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=4 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 2.7 times xsr4, 5.2 us at tt
+
+* detect a fast drop of the rail
+* memory holds the rail less one diode drop on its MIM plate. A fall faster than xds can follow
+* turns xdm1 and xdm2 off, and xdo pulls steady down. The comparator sees such a dip only after its
+* response time, which can come after the release time has run out.
+* The detector draws only while RESET_N is low. Once armed, memory settles within about 0.5 us,
+* and until then it reads a drop, which only presets the filter.
+xdr det_feed sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times xsr3, 0.13 uA at slow_cold for speed
+xda det_bias bad det_feed VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
+xdb det_bias det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ own diode, clear of the timer's kicks
+xdd memory memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+xdc memory VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so falls slower than about 1 V/us at tt go unseen
+xds memory det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 with xdb
+xdm1 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of xdd against one of xds, for margin over mismatch
+xdm2 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdm1
+xdo steady det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xds
 
 * deglitch filter
 xrdg1 rail_low string1 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm a unit, 250 ns with the 0.52 pF
 xrdg2 string1 string2 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ four units fold into a short block
 xrdg3 string2 string3 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ as xrdg2
 xrdg4 string3 filtered VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ as xrdg2
-* The capacitor returns to VDD, so the filter node powers up and rides supply steps at "rail low"
-* even where the hold is late to assert.
-xcdg VDD filtered sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, small plate and long string for the least area
+* The capacitance is split 0.4 to VDD and 0.6 to VSS. The falling threshold moves with about 0.46 of
+* the rail, so a fast fall lifts the filter node away from it instead of dragging it across, and
+* 0.4 of the rail still holds the node above both thresholds on a power-up below 0.8 V.
+xcdg VDD filtered sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
+xcdv filtered VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, 0.52 pF in all, small plates and a long string for the least area
 
 * preset the filter to rail low
 xpre filtered hold_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fills 0.52 pF within 0.15 us at 1 V and -40 C; l=1 for its leakage at ff, 105 C
+
+* restart the release time on a fast drop
+* Only while RESET_N is low, so a dip after the release is still left to the comparator and the
+* deglitch filter. RESET_N rather than released gates the path, because released would cut it off
+* halfway through a flip that the detector could still reverse.
+xdp1 drop_mid steady VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least load on steady, and not lvt because steady idles 50 mV below VDD
+xdp2 filtered RESET_N drop_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdp1
 
 * Schmitt trigger
 xp1 ptap filtered VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ against xp3, sets the falling threshold
@@ -55,6 +88,13 @@ xnh RESET_N hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 Cw_hold_n hold_n VSS 2f
 Cw_rail_low rail_low VSS 1f
 Cw_sink sink VSS 1f
+Cw_sink_ref sink_ref VSS 1f
+Cw_sink_bias sink_bias VSS 1f
+Cw_memory memory VSS 1f
+Cw_steady steady VSS 1f
+Cw_det_feed det_feed VSS 1f
+Cw_det_bias det_bias VSS 1f
+Cw_drop_mid drop_mid VSS 1f
 Cw_filtered filtered VSS 3f
 Cw_ptap ptap VSS 1f
 Cw_ntap ntap VSS 1f

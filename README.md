@@ -37,10 +37,16 @@ above the rising trip. A rail that returns inside the hysteresis band (for examp
 released. The hold senses a pfet_01v8_lvt drop in series with an nfet_01v8 threshold, so it follows both
 device types, as the comparator's lowest valid supply does. Where V_hold lies below 0.8 V, the
 comparator is valid from about 0.4 V and keeps RESET_N low by itself. A fast-drop path asserts the hold
-at once on steps of about 1 V. On slower falls the detector alone asserts it within 1.5 us of the rail
-passing 1.54 V, except on 3 us falls that end within about 150 mV below V_hold, where scratch decks of
-the hold block (not kept) measured up to 1.73 us. The comparator is valid at those levels and asserts
-RESET_N first, within 0.9 us in the run of the Results section.
+at once on steps of about 1 V. On slower falls the hold block alone asserts within 1.5 us of the rail
+passing V_hold (the hold bench and the hold_assert row), and the comparator, which is valid down to
+V_hold with margin, asserts RESET_N first on falls that end above it.
+
+A dip that arrives while the release time is running restarts it. The comparator sees a 100 ns dip
+only after its response time, so a drop detector in the output block, armed only while RESET_N is
+low, presets the deglitch filter on a fast fall. After the release the detector draws no current,
+and dips are left to the comparator and the deglitch filter as before. A dip that arrives within a
+few nanoseconds of the end of the release time can still be missed at the 1.71 V corners; this stands
+in `signoff/pending` with its figure.
 
 ## Ports
 
@@ -171,8 +177,8 @@ falling trips as `model.trip_error_mv`.
 | Folder | Content |
 |---|---|
 | ip/ | One SPICE subcircuit a block, and the top level ip/boora.spice |
-| benches/ | ngspice testbenches (trip, por, step, recovery, dip, iq, function), the common testbench parts and the crossing corners |
-| boora/ | The trim search (trim and trim_part benches), the model fit (model bench), the dVBE measurement (dvbe bench) and the model's long records |
+| benches/ | ngspice testbenches (trip, por, step, recovery, dip, race, valid, hold, iq, function), the common testbench parts and the crossing corners |
+| boora/ | The trim search (trim and trim_part benches), the model fit (model bench), the dVBE measurement (dvbe bench), the model's long records and the fine sweep of dips at the end of the release time |
 | model/ | The Verilog-A model, compiled by `make model` into build/model/boora.osdi |
 | layout/ | The klayout.db script of the core and the script of its picture |
 | signoff/ | The sign-off configurations of the monitor and the drawn core, the locked limits and the list of open items |
