@@ -19,8 +19,8 @@ BOORA hold release against the lowest valid supply
 .csparam top_v = {top}
 .csparam bottom_v = {bottom}
 
-* settled at the corner supply, a brown-out to {top}, then down to {bottom} and back at {rate} mV/us
-vsup sup 0 pwl(0 {vdd} 10u {vdd} 20u {top} 40u {top} {40u + sweep} {bottom} {40u + 2 * sweep} {top})
+* power-up to the corner supply, a brown-out to {top}, then down to {bottom} and back at {rate} mV/us
+vsup sup 0 pwl(0 0 5u {vdd} 10u {vdd} 20u {top} 40u {top} {40u + sweep} {bottom} {40u + 2 * sweep} {top})
 
 .control
 set num_threads=1

@@ -158,6 +158,12 @@ with that one line added). The comparator is now swept in 2 mV steps, then in 0.
 8 mV about its crossing, and the divider, which is nearly linear, in 5 mV steps. A corner takes about
 1.5 minutes and the five corners run side by side.
 
+The divider with a bottom segment for every trim bit has about three times the devices, and its
+sweeps then took 51 s of the 147 s of a corner in the clean-clone run of commit f1cda24. Linear
+interpolation between 25 mV steps of that run's divider sweeps misses its 5 mV points by at most
+1.4 uV at the divider output, so the divider is now swept in 25 mV steps. The model bench at tt then
+gave the same model_trip figure (0.882 mV) in 65 s.
+
 Yield record too large to run
 -----------------------------
 
@@ -189,7 +195,10 @@ ok is driven through the csn inverter, whose threshold at low supply is far from
 the bench read margins that were too large, most of all on the way down. The valid bench now sweeps
 the rail down from 1.5 V to 0.3 V and back, reads csn and the branch nodes on both sweeps, and takes
 the smaller margin. Its first cut swept down to 0.5 V only, and every run at 105 C failed its own
-check that the branch nodes had lost their 4 mV, because they still held it at 0.40 V there.
+check that the branch nodes had lost their 4 mV, because they still held it at 0.40 V there. A later
+cut started settled at the corner supply, and in the clean-clone run of commit f1cda24 every one of
+its 465 runs found that operating point only by gmin stepping and ngspice's transient fallback. The
+bench now powers up from 0 V in 5 us, and its runs at tt, fast_hot and sf_cold need neither.
 
 Release during a dip in the release time
 ----------------------------------------

@@ -255,3 +255,68 @@ The release margin of the 1 ms ramp is the one figure that moved by more than 0.
 the same bench gives 10.8 to 12.0 mV with the time step bound alone set between 0.25 and 2 us, so
 the figure carries about 1 mV of numerical spread, and the row it feeds (por_release_after_trip,
 at least 0 mV) is met by about 10 mV.
+
+A ``reset`` in an ngspice control block reads the netlist and the kit's models again, about 0.3 s
+each time. The trip, por and hold benches and the trim search now rewrite their supply source and
+TRIM resistors with ``alter`` and keep the parsed circuit. With the circuit of commit f1cda24 at tt,
+against the same benches with ``reset``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU with reset
+     - CPU with alter
+     - Largest change of a figure
+   * - trip (110 runs with the mismatch samples)
+     - 302 s
+     - 271 s
+     - 0.06 mV
+   * - por (21 runs)
+     - 51 s
+     - 44 s
+     - static rising trip 0.1 mV, release margin 0.38 mV (1 ms ramp)
+   * - trim
+     - 111 s
+     - 99 s
+     - 0.03 mV
+   * - hold (24 runs)
+     - not kept
+     - 18 s
+     - none in the printed digits
+
+Dips at the end of the release time
+-----------------------------------
+
+The race bench's rows place a 100 ns dip to 1.5 V in 1 us steps after the rail passes 1.70 V. A dip
+that arrives just as the release time ends races the drop detector, which takes 60 to 70 ns to
+preset the filter on the 0.21 V fall of the 1.71 V corners. ``make race-edge`` sweeps the arrival in
+50 ns steps from 1 to 8 us at slow_cold and sf_cold, at -40 and 105 C, with a 1.5 us dwell, finds
+where the number of releases changes and sweeps 2 ns steps around it. On commit f1cda24 it ran 892
+runs, and 3 released RESET_N below 1.56 V before the dip asserted it again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Below 1.56 V
+     - Lowest release
+   * - slow_cold, -40 C
+     - 223
+     - 0
+     - 1.5624 V at 7704 ns
+   * - slow_cold, 105 C
+     - 223
+     - 1
+     - 1.5087 V at 7030 ns
+   * - sf_cold, -40 C
+     - 223
+     - 0
+     - 1.5884 V at 6786 ns
+   * - sf_cold, 105 C
+     - 223
+     - 2
+     - 1.5393 V at 6434 ns
+
+RESET_N ended high in every run. The misses stand in ``signoff/pending``.
