@@ -2,7 +2,7 @@ BOORA datasheet
 ===============
 
 BOORA is a brown-out and power-on reset monitor for a 1.8 V core rail on SKY130. It holds RESET_N
-low while the rail is below a falling trip of 1.60 V and releases it about 33 mV higher, exactly once,
+low while the rail is below a falling trip of 1.60 V and releases it about 29 mV higher, exactly once,
 after every power-up and every dip that the benches try. The trip is set by a bandgap comparator that senses the divided
 rail directly: two res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio,
 so the branch nodes cross where the divided rail equals VBE plus the resistor-scaled dVBE. An
@@ -76,15 +76,13 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit a710d4c (build/signoff/boora, values.csv and table.md), unless the Source column names another
-run. The full run on commit 4c09c66, from which the plots and the yield's spread were taken, gave the
-same table row for row. The core is simulated as its
-drawn layout extracted with its capacitance, and the divider, bias, stage 2, hold and output blocks as
-schematics with estimated wire loads (shown as "extracted core"). Min and Max are the extremes over
-the five corners (tt; ss, 1.71 V; ff, 1.98 V; sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor
-corners that go with them) and over -40, 0, 27, 65 and 105 C where the row sweeps temperature.
-Typical is tt at 27 C. Mismatch figures are over 30 fixed-seed samples at each corner. TRIM is 0000
-unless stated.
+commit 225ece3 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+bench of the same run. The core is simulated as its drawn layout extracted with its capacitance, and
+the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads (shown as
+"extracted core"). Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
+sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with them) and over -40, 0,
+27, 65 and 105 C where the row sweeps temperature. Typical is tt at 27 C. Mismatch figures are over
+30 fixed-seed samples at each corner. TRIM is 0000 unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -99,65 +97,65 @@ unless stated.
      - Source
    * - Falling trip
      - every corner and temperature
-     - 1.591
+     - 1.592
      - 1.600
      - 1.604
      - V
      - extracted core
    * - Falling trip, mean -/+ 3 sigma of mismatch
      - -40, 27 and 105 C
-     - 1.564
+     - 1.568
      -
-     - 1.636
+     - 1.632
      - V
      - extracted core
    * - Rising trip
      - every corner and temperature
-     - 1.622
-     - 1.633
-     - 1.639
+     - 1.619
+     - 1.629
+     - 1.634
      - V
      - extracted core
    * - Rising trip, mean + 3 sigma of mismatch
      - -40, 27 and 105 C
      -
      -
-     - 1.671
+     - 1.663
      - V
      - extracted core
    * - Hysteresis
      - codes 0000, 1000 and 0111
-     - 30.5
-     - 33.2
-     - 36.3
+     - 24.6
+     - 29.3
+     - 33.7
      - mV
      - extracted core
    * - Trim step
      - least-squares slope over the 16 codes at 27 C
-     - 8.06
-     - 8.06
-     - 8.14
+     - 7.99
+     - 8.01
+     - 8.05
      - mV
      - extracted core (trim bench)
    * - Trim range
      - code 1000 to code 0111 at 27 C
-     - 120.4
-     - 120.4
-     - 121.5
+     - 119.4
+     - 119.8
+     - 120.3
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C
      - worst code, its drift over -40 to 105 C plus half a step
      -
      -
-     - 14.9
+     - 9.6
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C, mismatch samples
-     - 10 samples a corner, each trimmed to its own best code
-     - 2.3
+     - 10 samples a corner, each trimmed to its nearest code
+     - 2.6
      -
-     - 9.8
+     - 10.2
      - mV
      - extracted core (trim_part bench)
    * - Reset delay
@@ -178,12 +176,19 @@ unless stated.
      - 1 and 3 us falls to 0.8, 1.0 and 1.2 V, from the rail passing 1.54 V
      - 0.41
      -
-     - 0.90
+     - 0.86
      - us
      - extracted core
+   * - RESET_N held low after a brown-out
+     - every step and fall above, RESET_N below 0.2 V
+     - 57.9
+     -
+     -
+     - us
+     - extracted core (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 9.5
+     - 9.7
      -
      -
      - mV
@@ -195,20 +200,41 @@ unless stated.
      -
      - V
      - extracted core
+   * - Supply at release, dip during the release time
+     - 100 ns fall to 1.5 V, 1 to 6 us after the rail passes 1.70 V
+     - 1.710
+     -
+     -
+     - V
+     - extracted core (race bench)
    * - RESET_N from 0.8 V to the rising trip
      - 10 us and 1 ms ramps, every mismatch sample
      -
      -
-     - 0.6
+     - 1.2
      - mV
      - extracted core
-   * - Hold release above the lowest valid supply
-     - every corner, and every mismatch sample
-     - 132.5
+   * - Hold above the lowest valid supply
+     - falling and rising sweeps, every corner
+     - 184.9
      -
      -
      - mV
-     - extracted core
+     - extracted core (valid bench)
+   * - Hold above the lowest valid supply, mismatch
+     - every sample at -40, 27 and 105 C
+     - 118.2
+     -
+     -
+     - mV
+     - extracted core (valid bench)
+   * - Hold assertion, hold block alone
+     - 0.1 to 3 us falls to 0.1 and 0.4 V below V_hold
+     -
+     -
+     - 0.61
+     - us
+     - hold bench
    * - Lowest RESET_N during a 50 ns dip to 1.5 V
      - -40, 27 and 105 C
      - 1.4999
@@ -219,35 +245,72 @@ unless stated.
    * - Quiescent current
      - 1.8 V, tt, 27 C
      -
-     - 8.13
+     - 8.29
      -
      - uA
      - extracted core
    * - Quiescent current
-     - ff, 1.71 V, 105 C
+     - every corner and -40, 27 and 105 C
+     - 6.66
      -
-     -
-     - 9.09
+     - 11.29
      - uA
-     - ``make crossings`` on commit cb70ce2
+     - extracted core (quiescent_corners)
    * - Model falling trip against the transistors
      - -40, 0, 27, 65 and 105 C at every corner
      -
      -
-     - 1.00
+     - 1.03
      - mV
      - model bench
 
 RESET_N rose exactly once on every power-up ramp (1, 3, 5 and 10 us and 1 ms from 0 V) and after
 every dip of the recovery bench, at every corner and temperature, and on the 10 us and 1 ms ramps in
-every mismatch sample. It did not rise on a 3 us ramp that stopped at 1.5 V, nor after a dip that
-returned to 1.55 V or 1.615 V. The hold releases between 0.66 V (fs, 105 C) and 1.36 V (sf, -40 C).
+every mismatch sample, and it never fell again and was high at the end of each run. It did not rise
+on a 3 us ramp that stopped at 1.5 V, nor after a dip that returned to 1.55 V or 1.615 V, and was low
+at the end of those runs. On a power-up with a 100 ns dip to 1.5 V during the release time it rose
+only above 1.70 V and ended high in all 180 runs. The hold asserts between 0.65 V (fs, 105 C) and
+1.36 V (sf, -40 C) in the valid runs.
+
+Quiescent current at the corner supply, from the quiescent_corners row of the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12
+
+   * - Corner
+     - -40 C (uA)
+     - 27 C (uA)
+     - 105 C (uA)
+   * - tt, 1.8 V
+     - 8.09
+     - 8.29
+     - 8.43
+   * - slow_cold (ss, 1.71 V)
+     - 6.66
+     - 6.86
+     - 6.99
+   * - fast_hot (ff, 1.98 V)
+     - 10.72
+     - 10.90
+     - 11.10
+   * - sf_cold (sf, 1.71 V)
+     - 6.70
+     - 6.89
+     - 7.01
+   * - fs_hot (fs, 1.98 V)
+     - 10.70
+     - 10.91
+     - 11.29
 
 Trim
 ----
 
 TRIM is a two's-complement code with TRIM3 as the sign bit. Each code moves the falling trip by about
-8 mV. At codes 1000 and 0111 the hysteresis stays within 0.25 mV of that at code 0000. The falling trips below are those
+8 mV. Each bit switches a segment at the top of the divider and a matching one at its bottom, so the
+divider's source resistance stays at 91.1 to 91.4 kohm over the codes and every code drifts by about
+the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.6 mV of that at code
+0000. The falling trips below are those
 of the trim bench at tt and 27 C in the run above (extracted core). At the other corners each code
 lies within 4 mV of these values. To trim a part, measure its falling trip at 27 C with TRIM at
 0000 and choose the code whose shift brings it nearest 1.60 V.
@@ -262,68 +325,68 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - Shift (mV)
    * - 1000
      - -8
-     - 1.5353
-     - -64.9
+     - 1.5354
+     - -64.6
    * - 1001
      - -7
-     - 1.5430
-     - -57.2
+     - 1.5425
+     - -57.5
    * - 1010
      - -6
-     - 1.5512
-     - -49.0
+     - 1.5502
+     - -49.8
    * - 1011
      - -5
-     - 1.5589
-     - -41.2
+     - 1.5577
+     - -42.3
    * - 1100
      - -4
-     - 1.5675
-     - -32.7
+     - 1.5666
+     - -33.4
    * - 1101
      - -3
-     - 1.5753
-     - -24.9
+     - 1.5747
+     - -25.3
    * - 1110
      - -2
-     - 1.5834
-     - -16.8
+     - 1.5836
+     - -16.4
    * - 1111
      - -1
-     - 1.5912
-     - -8.9
+     - 1.5922
+     - -7.8
    * - 0000
      - 0
-     - 1.6002
+     - 1.6000
      - +0.0
    * - 0001
      - 1
-     - 1.6080
-     - +7.8
+     - 1.6071
+     - +7.1
    * - 0010
      - 2
-     - 1.6161
-     - +15.9
+     - 1.6147
+     - +14.7
    * - 0011
      - 3
-     - 1.6239
-     - +23.7
+     - 1.6221
+     - +22.1
    * - 0100
      - 4
-     - 1.6324
-     - +32.2
+     - 1.6306
+     - +30.6
    * - 0101
      - 5
-     - 1.6402
-     - +40.0
+     - 1.6385
+     - +38.5
    * - 0110
      - 6
-     - 1.6484
-     - +48.2
+     - 1.6469
+     - +46.9
    * - 0111
      - 7
-     - 1.6562
-     - +56.0
+     - 1.6552
+     - +55.2
 
 PNP pair
 --------
@@ -518,7 +581,10 @@ Plots
 
 The plots are made by ``make plots`` (doc/plots.py) from the full run on commit 4c09c66, the records of commit 7621939
 and the waveform bench (benches/wave.sp at tt). The sign-off tool labels a run with any schematic
-block "schematic", so the title of the first plot says so although its core is extracted.
+block "schematic", so the title of the first plot says so although its core is extracted. The
+plots predate the divider of commit f1cda24, whose trim bits also switch bottom segments, and the
+output block's drop detector, so they show the trim steps, hysteresis and drift of the former
+divider. The tables above are from the newer run.
 
 .. image:: trip_temperature.png
    :alt: Falling and rising trip against temperature at every corner

@@ -285,6 +285,18 @@ against the same benches with ``reset``:
      - 18 s
      - none in the printed digits
 
+Release race
+------------
+
+The race bench powers the rail up in 20 us to the corner supply and drops it in 100 ns to 1.5 V,
+held 0.5, 1.5 or 3 us, arriving 1 to 6 us after the rail passes 1.70 V, at every corner at -40 and
+105 C (180 runs). With the race bench of commit f1cda24 on the output block of commit 2a120fd,
+RESET_N rose with the rail at 1.50 V in 14 runs: tt at -40 C with the dip 5 us after 1.70 V (all
+three dwells), fast_hot with the dip after 3 us (all dwells, both temperatures), and sf_cold with
+the dip after 6 us (all dwells at 105 C, the 1.5 and 3 us dwells at -40 C). In every one the dip then
+asserted RESET_N again. With the drop detector, in the clean-clone run of commit 225ece3, the lowest
+supply at any release was 1.7099 V (slow_cold, 105 C) and RESET_N ended high in all 180 runs.
+
 Dips at the end of the release time
 -----------------------------------
 
@@ -320,3 +332,38 @@ runs, and 3 released RESET_N below 1.56 V before the dip asserted it again:
      - 1.5393 V at 6434 ns
 
 RESET_N ended high in every run. The misses stand in ``signoff/pending``.
+
+CI time
+-------
+
+CI must stay within 120 CPU-minutes (user plus sys), so that a 2-core machine finishes it within
+120 minutes, and within 20 minutes on 8 cores. Each figure below is ``time .ci/run`` on a clean clone
+with an empty HOME on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall
+     - User plus sys
+     - Verdict
+   * - aa47230
+     - 26 min 42 s
+     - 194 CPU-minutes
+     - SIGNOFF PASS on both configurations
+   * - f1cda24
+     - 17 min 48 s
+     - 125.9 CPU-minutes (122.5 user, 3.4 sys), over the budget
+     - SIGNOFF PASS on both configurations
+   * - 225ece3
+     - 15 min 48 s
+     - 116.9 CPU-minutes (113.6 user, 3.3 sys)
+     - SIGNOFF PASS on both configurations
+
+In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of
+the machine: trip 24.9 (550 runs), por 17.3 (390), model 12.2 (5), valid 10.0 (465), recovery 9.5
+(405), trim_part 8.7 (50), trim 8.1 (5), step 4.7 (255), race 3.1 (180), hold 1.4 (120), dvbe 1.4
+(5) and function, dip and iq 1.4 together. The planted faults re-ran the model bench at every corner
+and the response_deep row. The model bench then swept its divider in 25 mV steps, which cut a
+corner from 147 s to 65 s with the same figure (failures, "Model bench slowed by the simulator's
+compatibility mode").

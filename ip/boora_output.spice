@@ -21,7 +21,7 @@ xsr3 sink_bias sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0
 xsr4 sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsr1, so their narrow-width errors cancel over temperature
 
 * time the release
-* rail_low falls through a starved sink, so a good reading must last 3 to 8 us before the filter
+* rail_low falls through a starved sink, so a good reading must last a few microseconds before the filter
 * node reaches the falling threshold, while a low reading recharges it through the resistors alone.
 * The sink follows the bias, as the tail does, so the release time tracks the comparator's settling.
 xsink sink sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=4 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 2.7 times xsr4, 5.2 us at tt

@@ -2,7 +2,7 @@
 
 BOORA is a brown-out and power-on reset monitor for the 1.8 V core rail of an optical-link transceiver,
 built on SKY130. It holds RESET_N low while the rail is below a falling trip of 1.60 V and releases it
-about 33 mV higher. The trip is set by a bandgap comparator that senses the divided rail directly: two
+about 29 mV higher. The trip is set by a bandgap comparator that senses the divided rail directly: two
 res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio, and an nfet_01v8_lvt pair
 resolves the difference of the branch nodes. There is no separate reference that must start first. A
 MOS-threshold hold keeps RESET_N low from 0.8 V until the comparator is valid, and an RC deglitch with a
@@ -29,7 +29,7 @@ last run, the trim table, the model and how to connect the monitor.
 
 RESET_N is asserted within 2 us of the rail falling below the trip, and released only after the
 comparator has read a good rail for a release time of a few microseconds. While the hold is asserted (supply
-below V_hold, which lies between 0.66 V at fs_hot and 105 C and 1.36 V at sf_cold and -40 C in the run
+below V_hold, which lies between 0.65 V at fs_hot and 105 C and 1.36 V at sf_cold and -40 C in the valid runs
 of the Results section), stage 2 holds ok low and uv high, and the output block presets its filter node
 and Schmitt trigger to "rail low". A release therefore needs the comparator to switch actively at the
 rising trip, and RESET_N rises exactly once after every power-up and every brown-out, with the rail
@@ -81,52 +81,69 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-in `.ci/run` on a clean clone of commit a710d4c with an empty HOME, which ended SIGNOFF PASS. The core
+in `.ci/run` on a clean clone of commit 225ece3 with an empty HOME, which ended SIGNOFF PASS. The core
 is simulated as its drawn layout, extracted by Magic with its capacitance, and the divider, bias,
 stage 2, hold and output blocks as schematics with estimated wire loads, which signoff reports as "on
 the schematic". The Where column names the corner, temperature and other conditions of the worst
 case. The model row compares the Verilog-A model, fitted from the blocks, with the transistors. The
-stretch row of the trimmed window is missed and stands in `signoff/pending`. Both planted circuit
-faults were caught in the same run.
+stretch row of the trimmed window is met. Both planted circuit faults were caught in the same run.
+`signoff/pending` holds one open item, dips that arrive within a few nanoseconds of the end of the
+release time (see Release).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.591 | V | fast_hot temp=-40 | 1.591 | 1.604 | met on the schematic |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.564 | V | fast_hot temp=-40, 3sigma of 30 samples | 1.564 | 1.6356 | met on the schematic |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 14.86 | mV | sf_cold | 14.377 | 14.86 | met on the schematic |
-| Trimmed window of +/-10 mV | at most 10 | 14.86 | mV | sf_cold | 14.377 | 14.86 | missed on the schematic (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 36.347 | mV | slow_cold temp=105 trim=7 | 30.509 | 36.347 | met on the schematic |
-| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6385 | V | slow_cold temp=65 | 1.6215 | 1.6385 | met on the schematic |
-| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.671 | V | slow_cold temp=105, 3sigma of 30 samples | 1.5938 | 1.671 | met on the schematic |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055348 | V | sf_cold ramp=1m temp=27 | 1.2035e-07 | 0.00055348 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00062244 | V | tt ramp=1m sample 10 | 2.7777e-08 | 0.00062244 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0944 | us | slow_cold temp=-40 | 0.6544 | 1.0944 | met on the schematic |
-| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | fs_hot temp=-40 | 1.4999 | 1.5 | met on the schematic (stretch) |
-| Quiescent current at 1.8 V, typical | at most 10 | 8.1301 | uA | tt | 8.1301 | 8.1301 | met on the schematic |
+| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.5924 | V | fast_hot temp=-40 | 1.5924 | 1.6036 | met on the schematic |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.6324 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5685 | 1.6324 | met on the schematic |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.6315 | mV | sf_cold | 9.1341 | 9.6315 | met on the schematic |
+| Trimmed window of +/-10 mV | at most 10 | 9.6315 | mV | sf_cold | 9.1341 | 9.6315 | met on the schematic (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.583 | mV | fast_hot temp=-40 trim=8 | 24.583 | 33.706 | met on the schematic |
+| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6335 | V | slow_cold temp=65 | 1.6191 | 1.6335 | met on the schematic |
+| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6627 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5948 | 1.6627 | met on the schematic |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055912 | V | sf_cold ramp=1m temp=27 | 1.3105e-07 | 0.00055912 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.0011543 | V | sf_cold ramp=10u sample 16 | 3.7336e-08 | 0.0011543 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0888 | us | slow_cold temp=-40 | 0.64906 | 1.0888 | met on the schematic |
+| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.5 | V | sf_cold temp=105 | 1.5 | 1.5 | met on the schematic (stretch) |
+| Quiescent current at 1.8 V, typical | at most 10 | 8.2872 | uA | tt | 8.2872 | 8.2872 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| Model falling trip against the transistors | at most 5 | 1.001 | mV | sf_cold | 0.775 | 1.001 | met on the schematic |
+| Model falling trip against the transistors | at most 5 | 1.029 | mV | sf_cold | 0.716 | 1.029 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.536e-05 | V | fs_hot ramp=1u temp=105 | 3.7572e-06 | 3.536e-05 | met on the schematic |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 9.494 | mV | fast_hot ramp=1m temp=105 | 9.494 | 358.22 | met on the schematic |
+| RESET_N never falls after the rail passes 0.8 V on a power-up ramp | at most 0 | 0 |  | tt ramp=1u temp=-40 | 0 | 0 | met on the schematic |
+| RESET_N never falls after the rail passes 0.8 V on a power-up ramp, in every mismatch sample | at most 0 | 0 |  | tt ramp=10u sample 1 | 0 | 0 | met on the schematic |
+| RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | sf_cold ramp=10u temp=105 | 1.71 | 1.98 | met on the schematic |
+| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 2 | 1.71 | 1.98 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.5751e-05 | V | fast_hot ramp=1u temp=27 | 3.8963e-06 | 3.5751e-05 | met on the schematic |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 9.69 | mV | fast_hot ramp=1m temp=-40 | 9.69 | 360.81 | met on the schematic |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met on the schematic |
-| Hold release above the lowest supply at which the comparator is valid | at least 100 | 201.07 | mV | fast_hot temp=27 | 201.07 | 499.56 | met on the schematic |
-| Hold release above the lowest valid supply, in every mismatch sample | at least 100 | 132.54 | mV | sf_cold ramp=10u sample 13 | 132.54 | 498.76 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.9544 | us | slow_cold low=1.45 temp=-40 | 0.0773 | 0.9544 | met on the schematic |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.9003 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.4065 | 0.9003 | met on the schematic |
+| RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.8625e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.131e-10 | 5.8625e-09 | met on the schematic |
+| Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 184.87 | mV | sf_cold temp=105 | 184.87 | 317.74 | met on the schematic |
+| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 118.17 | mV | sf_cold temp=105 sample 14 | 118.17 | 580.28 | met on the schematic |
+| Hold block alone asserted within 1.5 us of the rail passing V_hold, on 0.1 to 3 us falls to 0.1 and 0.4 V below it | at most 1.5 | 0.61034 | us | slow_cold depth=0.1 edge=3u temp=27 | 0 | 0.61034 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 58.911 | us | slow_cold temp=-40 | 58.911 | 59.351 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.94536 | us | slow_cold low=1.45 temp=-40 | 0.07758 | 0.94536 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 59.055 | us | slow_cold low=1.45 temp=-40 | 59.055 | 59.922 | met on the schematic |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.86124 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.40633 | 0.86124 | met on the schematic |
+| RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.898 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.898 | 59.252 | met on the schematic |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N falls exactly once from the start of a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
+| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | sf_cold dwell=2u low=0.8 temp=-40 | 1.71 | 1.98 | met on the schematic |
+| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | sf_cold dwell=0.3u low=1.0 temp=105 | 1.7099 | 1.9799 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
-| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8248 | mV | slow_cold sample 7 | 2.3489 | 9.8248 | met on the schematic |
-| Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11, at most 14 | 12.419 |  | slow_cold | 12.419 | 12.474 | met on the schematic |
+| RESET_N falls exactly once on a dip that returns to 1.55 V or 1.615 V | at least 1, at most 1 | 1 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
+| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 4.5543e-06 | V | tt back=1.615 dwell=0.3u low=1.2 temp=27 | -4.4356e-06 | 4.5543e-06 | met on the schematic |
+| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=3u dwell=0.5u temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | slow_cold after=1u dwell=1.5u temp=105 | 1.71 | 1.98 | met on the schematic |
+| Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.291 | uA | fs_hot temp=105 | 6.6622 | 11.291 | met on the schematic |
+| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 10.223 | mV | tt sample 1 | 2.635 | 10.223 | met on the schematic |
+| Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11.9, at most 12.95 | 12.474 |  | fast_hot | 12.419 | 12.474 | met on the schematic |
 
 `signoff run signoff/boora_core.toml` in the same run passes DRC, LVS and the falling trip of the
 monitor with the extracted core at three corners and -40, 27 and 105 C, and ends SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.591 | V | fast_hot temp=-40 | 1.591 | 1.604 | met |
+| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.5921 | V | fast_hot temp=-40 | 1.5921 | 1.6036 | met |
 
 ## Using it
 
@@ -146,10 +163,11 @@ in `signoff/`, then the open items):
 
     make test
 
-`make test` takes about 30 minutes on 8 cores, most of it in the mismatch samples of the trip and
-power-on benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
+`make test` took 15 min 48 s on 8 cores and 117 CPU-minutes in the run above, most of it in the mismatch samples of
+the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
 narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
-`make rate-check` repeats the trip bench at half the crossing rate, `make step-worst` runs the step
+`make rate-check` repeats the trip bench at half the crossing rate, `make race-edge` sweeps the
+arrival of a dip across the end of the release time in 2 ns steps, `make step-worst` runs the step
 bench on a part trimmed to a 1.54 V trip at slow_cold, and `make crossings` runs the benches at the
 crossings of process, supply, temperature and passives that lie beyond the locked corners
 (benches/crossings.toml). `make ramp-rate` and `make yield` run the model over supply ramp rates and
