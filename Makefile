@@ -5,7 +5,7 @@ BENCH ?= function
 CORNER ?= tt
 
 .PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings model-fit ramp-rate yield \
-	dvbe plots pending clean race-edge
+	dvbe plots pending clean race-edge race-falls
 
 all: test
 
@@ -55,6 +55,11 @@ step-worst:
 # dips that arrive within a few nanoseconds of the end of the release time at the 1.71 V corners
 race-edge:
 	python3 -m boora.race_edge
+
+# dips during the release time on 0.3 and 1 us falls, every corner
+race-falls:
+	signoff sim $(CONFIG) race --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at edge=300n,1u --at dwell=1.5u \
+	  --out build/race-falls
 
 # shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings:

@@ -333,6 +333,17 @@ runs, and 3 released RESET_N below 1.56 V before the dip asserted it again:
 
 RESET_N ended high in every run. The misses stand in ``signoff/pending``.
 
+Dips on slower falls during the release time
+--------------------------------------------
+
+The race rows use a 100 ns fall. ``make race-falls`` runs the race bench with 0.3 and 1 us falls to
+1.5 V held 1.5 us, arriving 1 to 6 us after the rail passes 1.70 V, at every corner at -40 and 105 C
+(120 runs). On the circuit of commit 225ece3 every 0.3 us fall was met, and two 1 us falls released
+RESET_N below 1.56 V before the comparator asserted it again: 1.514 V at fs_hot, 105 C (dip 3 us
+after 1.70 V) and 1.534 V at tt, 105 C (dip 4 us after). RESET_N ended high in every run. The drop
+detector ignores falls slower than about 1 V/us by design, and a fall of 0.28 to 0.48 V in 1 us lets
+the release time end before the comparator has responded. The misses stand in ``signoff/pending``.
+
 CI time
 -------
 

@@ -44,9 +44,11 @@ V_hold with margin, asserts RESET_N first on falls that end above it.
 A dip that arrives while the release time is running restarts it. The comparator sees a 100 ns dip
 only after its response time, so a drop detector in the output block, armed only while RESET_N is
 low, presets the deglitch filter on a fast fall. After the release the detector draws no current,
-and dips are left to the comparator and the deglitch filter as before. A dip that arrives within a
-few nanoseconds of the end of the release time can still be missed at the 1.71 V corners; this stands
-in `signoff/pending` with its figure.
+and dips are left to the comparator and the deglitch filter as before. Two cases are still missed and
+stand in `signoff/pending` with their figures: a 100 ns dip that arrives within a few nanoseconds of
+the end of the release time at the 1.71 V corners (`make race-edge`), and a dip on a 1 us fall, which
+the detector is built to ignore, at 105 C (`make race-falls`). In both, RESET_N rises below 1.56 V
+and is asserted again by the comparator.
 
 ## Ports
 
@@ -87,8 +89,8 @@ stage 2, hold and output blocks as schematics with estimated wire loads, which s
 the schematic". The Where column names the corner, temperature and other conditions of the worst
 case. The model row compares the Verilog-A model, fitted from the blocks, with the transistors. The
 stretch row of the trimmed window is met. Both planted circuit faults were caught in the same run.
-`signoff/pending` holds one open item, dips that arrive within a few nanoseconds of the end of the
-release time (see Release).
+`signoff/pending` holds two open items, dips during the release time that still release RESET_N
+below the trip (see Release).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
