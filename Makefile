@@ -56,9 +56,9 @@ step-worst:
 race-edge:
 	python3 -m boora.race_edge
 
-# dips during the release time on 0.3 and 1 us falls, every corner
+# dips during the release time on 0.3, 1 and 3 us falls, every corner
 race-falls:
-	signoff sim $(CONFIG) race --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at edge=300n,1u --at dwell=1.5u \
+	signoff sim $(CONFIG) race --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at edge=300n,1u,3u --at dwell=1.5u \
 	  --out build/race-falls
 
 # shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners

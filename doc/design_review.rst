@@ -296,12 +296,13 @@ the project.
        capacitor, returned to VDD only: a fast fall dragged the filter node across the Schmitt
        trigger's falling threshold, which follows only about 0.46 of the rail.
      - serious
-     - A drop detector in the output block (a pfet_01v8_lvt diode holding its gate on a 0.2 pF MIM
+     - A drop detector in the output block (a pfet_01v8_lvt diode holding its gate on a 1 pF MIM
        capacitor, mirrored 2:1 against its own sink) presets the filter node and so restarts the
        release time. Its bias flows only while RESET_N is low and its pull-up is gated by RESET_N,
        so the dip rejection after the release is unchanged. The deglitch capacitor is split 0.21 pF
        to VDD and 0.31 pF to VSS, with the same total. Dips that arrive within a few nanoseconds of
-       the end of the release time are recorded by ``make race-edge`` (recorded runs).
+       the end of the release time and dips on 0.3 to 3 us falls are recorded by ``make race-edge`` and
+       ``make race-falls``, and their remaining misses stand in signoff/pending.
      - Project rows ``race_release_level`` and ``race_end_level``.
    * - R21
      - The decision chattered on slow rising crossings

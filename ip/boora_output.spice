@@ -30,13 +30,13 @@ xsink sink sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=4 ad=0.32 as=0
 * memory holds the rail less one diode drop on its MIM plate. A fall faster than xds can follow
 * turns xdm1 and xdm2 off, and xdo pulls steady down. The comparator sees such a dip only after its
 * response time, which can come after the release time has run out.
-* The detector draws only while RESET_N is low. Once armed, memory settles within about 0.5 us,
-* and until then it reads a drop, which only presets the filter.
+* The detector draws only while RESET_N is low. Until memory has settled after arming it reads a
+* drop, which only presets the filter.
 xdr det_feed sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times xsr3, 0.13 uA at slow_cold for speed
 xda det_bias bad det_feed VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
 xdb det_bias det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ own diode, clear of the timer's kicks
 xdd memory memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-xdc memory VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so falls slower than about 1 V/us at tt go unseen
+xdc memory VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so falls slower than about 0.2 V/us at tt go unseen
 xds memory det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 with xdb
 xdm1 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of xdd against one of xds, for margin over mismatch
 xdm2 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdm1
