@@ -76,7 +76,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit 225ece3 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+commit c5e081d (build/signoff/boora, values.csv and table.md), unless the Source column names another
 bench of the same run. The core is simulated as its drawn layout extracted with its capacitance, and
 the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads (shown as
 "extracted core"). Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
@@ -127,7 +127,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - codes 0000, 1000 and 0111
      - 24.6
      - 29.3
-     - 33.7
+     - 33.6
      - mV
      - extracted core
    * - Trim step
@@ -139,23 +139,23 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted core (trim bench)
    * - Trim range
      - code 1000 to code 0111 at 27 C
-     - 119.4
+     - 119.3
      - 119.8
-     - 120.3
+     - 120.4
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C
      - worst code, its drift over -40 to 105 C plus half a step
      -
      -
-     - 9.6
+     - 9.5
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C, mismatch samples
      - 10 samples a corner, each trimmed to its nearest code
      - 2.6
      -
-     - 10.2
+     - 10.1
      - mV
      - extracted core (trim_part bench)
    * - Reset delay
@@ -188,7 +188,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted core (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 9.7
+     - 10.2
      -
      -
      - mV
@@ -216,7 +216,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted core
    * - Hold above the lowest valid supply
      - falling and rising sweeps, every corner
-     - 184.9
+     - 185.1
      -
      -
      - mV
@@ -260,7 +260,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - -40, 0, 27, 65 and 105 C at every corner
      -
      -
-     - 1.03
+     - 1.02
      - mV
      - model bench
 

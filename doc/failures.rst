@@ -222,6 +222,12 @@ the release time. It is armed only while RESET_N is low. Four further faults wer
 - Two units of 1/1 against one unit set the detector's 2:1 ratio, because one 2/1 device against a
   1/1 gives less than 2:1, and a detector stuck at "drop" would hold RESET_N low for good.
 
+The first detector held its memory on 0.2 pF, so it ignored falls slower than about 1 V/us. On
+commit 225ece3 ``make race-falls`` found two dips on 1 us falls and two on 3 us falls that released
+RESET_N at 1.514 to 1.546 V, because the release time ended before the comparator had responded to
+the fall. The memory is now 1 pF, which also restarts the release time on falls of about 0.2 V/us and
+faster. Every 1 us fall was then met, and one 3 us fall still released at 1.554 V.
+
 Decision chatter on slow rising crossings
 -----------------------------------------
 

@@ -294,55 +294,53 @@ held 0.5, 1.5 or 3 us, arriving 1 to 6 us after the rail passes 1.70 V, at every
 RESET_N rose with the rail at 1.50 V in 14 runs: tt at -40 C with the dip 5 us after 1.70 V (all
 three dwells), fast_hot with the dip after 3 us (all dwells, both temperatures), and sf_cold with
 the dip after 6 us (all dwells at 105 C, the 1.5 and 3 us dwells at -40 C). In every one the dip then
-asserted RESET_N again. With the drop detector, in the clean-clone run of commit 225ece3, the lowest
-supply at any release was 1.7099 V (slow_cold, 105 C) and RESET_N ended high in all 180 runs.
+asserted RESET_N again. With the drop detector, in the clean-clone runs of commits 225ece3 (0.2 pF
+detector memory) and c5e081d (1 pF), the lowest supply at any release was 1.7099 V (slow_cold,
+105 C) and RESET_N ended high in all 180 runs.
 
 Dips at the end of the release time
 -----------------------------------
 
 The race bench's rows place a 100 ns dip to 1.5 V in 1 us steps after the rail passes 1.70 V. A dip
-that arrives just as the release time ends races the drop detector, which takes 60 to 70 ns to
-preset the filter on the 0.21 V fall of the 1.71 V corners. ``make race-edge`` sweeps the arrival in
-50 ns steps from 1 to 8 us at slow_cold and sf_cold, at -40 and 105 C, with a 1.5 us dwell, finds
-where the number of releases changes and sweeps 2 ns steps around it. On commit f1cda24 it ran 892
-runs, and 3 released RESET_N below 1.56 V before the dip asserted it again:
+that arrives just as the release time ends races the drop detector, which needs tens of nanoseconds
+to preset the filter on the 0.21 V fall of the 1.71 V corners. ``make race-edge`` sweeps the arrival
+in 50 ns steps from 1 to 8 us at slow_cold and sf_cold, at -40 and 105 C, with a 1.5 us dwell, finds
+where the number of releases changes and sweeps 2 ns steps around it. Runs that released RESET_N
+below 1.56 V before the dip asserted it again:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Runs
-     - Below 1.56 V
-     - Lowest release
+     - Commit f1cda24, 0.2 pF memory
+     - Commit c5e081d, 1 pF memory
    * - slow_cold, -40 C
-     - 223
-     - 0
-     - 1.5624 V at 7704 ns
+     - 0 of 223, lowest 1.5624 V
+     - 1 of 223, lowest 1.5222 V at 7700 ns
    * - slow_cold, 105 C
-     - 223
-     - 1
-     - 1.5087 V at 7030 ns
+     - 1 of 223, lowest 1.5087 V at 7030 ns
+     - 0 of 223, lowest 1.5738 V
    * - sf_cold, -40 C
-     - 223
-     - 0
-     - 1.5884 V at 6786 ns
+     - 0 of 223, lowest 1.5884 V
+     - 0 of 223, lowest 1.5751 V
    * - sf_cold, 105 C
-     - 223
-     - 2
-     - 1.5393 V at 6434 ns
+     - 2 of 223, lowest 1.5393 V at 6434 ns
+     - 0 of 223, lowest 1.5662 V
 
-RESET_N ended high in every run. The misses stand in ``signoff/pending``.
+RESET_N ended high in every run. The remaining miss stands in ``signoff/pending``.
 
 Dips on slower falls during the release time
 --------------------------------------------
 
-The race rows use a 100 ns fall. ``make race-falls`` runs the race bench with 0.3 and 1 us falls to
-1.5 V held 1.5 us, arriving 1 to 6 us after the rail passes 1.70 V, at every corner at -40 and 105 C
-(120 runs). On the circuit of commit 225ece3 every 0.3 us fall was met, and two 1 us falls released
-RESET_N below 1.56 V before the comparator asserted it again: 1.514 V at fs_hot, 105 C (dip 3 us
-after 1.70 V) and 1.534 V at tt, 105 C (dip 4 us after). RESET_N ended high in every run. The drop
-detector ignores falls slower than about 1 V/us by design, and a fall of 0.28 to 0.48 V in 1 us lets
-the release time end before the comparator has responded. The misses stand in ``signoff/pending``.
+The race rows use a 100 ns fall. ``make race-falls`` runs the race bench with 0.3, 1 and 3 us falls
+to 1.5 V held 1.5 us, arriving 1 to 6 us after the rail passes 1.70 V, at every corner at -40 and
+105 C (180 runs). With the 0.2 pF detector memory of commit 225ece3, two 1 us falls released RESET_N
+below 1.56 V (1.514 V at fs_hot, 105 C and 1.534 V at tt, 105 C) and two 3 us falls did (lowest
+1.546 V at tt, -40 C), because that detector ignores falls slower than about 1 V/us and the release
+time ended before the comparator had responded. With the 1 pF memory of commit c5e081d every 0.3 and
+1 us fall was met (lowest release 1.640 V, during the fall and before the dip), and one 3 us fall
+released at 1.554 V (sf_cold, -40 C, dip 5 us after 1.70 V). RESET_N ended high in every run. The
+remaining miss stands in ``signoff/pending``.
 
 CI time
 -------
@@ -369,6 +367,10 @@ with an empty HOME on the 8-core machine.
    * - 225ece3
      - 15 min 48 s
      - 116.9 CPU-minutes (113.6 user, 3.3 sys)
+     - SIGNOFF PASS on both configurations
+   * - c5e081d
+     - 15 min 3 s
+     - 111.5 CPU-minutes (108.3 user, 3.2 sys)
      - SIGNOFF PASS on both configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of

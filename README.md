@@ -45,10 +45,9 @@ A dip that arrives while the release time is running restarts it. The comparator
 only after its response time, so a drop detector in the output block, armed only while RESET_N is
 low, presets the deglitch filter on a fast fall. After the release the detector draws no current,
 and dips are left to the comparator and the deglitch filter as before. Two cases are still missed and
-stand in `signoff/pending` with their figures: a 100 ns dip that arrives within a few nanoseconds of
-the end of the release time at the 1.71 V corners (`make race-edge`), and a dip on a 1 us fall, which
-the detector is built to ignore, at 105 C (`make race-falls`). In both, RESET_N rises below 1.56 V
-and is asserted again by the comparator.
+stand in `signoff/pending` with their figures: a 100 ns dip that arrives within about 2 ns of the end
+of the release time (`make race-edge`), and a dip on a 3 us fall, slower than the detector sees
+(`make race-falls`). In both, RESET_N rises below 1.56 V and is asserted again by the comparator.
 
 ## Ports
 
@@ -83,7 +82,7 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-in `.ci/run` on a clean clone of commit 225ece3 with an empty HOME, which ended SIGNOFF PASS. The core
+in `.ci/run` on a clean clone of commit c5e081d with an empty HOME, which ended SIGNOFF PASS. The core
 is simulated as its drawn layout, extracted by Magic with its capacitance, and the divider, bias,
 stage 2, hold and output blocks as schematics with estimated wire loads, which signoff reports as "on
 the schematic". The Where column names the corner, temperature and other conditions of the worst
@@ -94,50 +93,50 @@ below the trip (see Release).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.5924 | V | fast_hot temp=-40 | 1.5924 | 1.6036 | met on the schematic |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.6324 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5685 | 1.6324 | met on the schematic |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.6315 | mV | sf_cold | 9.1341 | 9.6315 | met on the schematic |
-| Trimmed window of +/-10 mV | at most 10 | 9.6315 | mV | sf_cold | 9.1341 | 9.6315 | met on the schematic (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.583 | mV | fast_hot temp=-40 trim=8 | 24.583 | 33.706 | met on the schematic |
-| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6335 | V | slow_cold temp=65 | 1.6191 | 1.6335 | met on the schematic |
+| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.5921 | V | fast_hot temp=-40 | 1.5921 | 1.6036 | met on the schematic |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.6323 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5685 | 1.6323 | met on the schematic |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.536 | mV | sf_cold | 9.1242 | 9.536 | met on the schematic |
+| Trimmed window of +/-10 mV | at most 10 | 9.536 | mV | sf_cold | 9.1242 | 9.536 | met on the schematic (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.602 | mV | tt temp=-40 trim=8 | 24.602 | 33.595 | met on the schematic |
+| Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6336 | V | slow_cold temp=65 | 1.6191 | 1.6336 | met on the schematic |
 | Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6627 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5948 | 1.6627 | met on the schematic |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055912 | V | sf_cold ramp=1m temp=27 | 1.3105e-07 | 0.00055912 | met on the schematic |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055914 | V | sf_cold ramp=1m temp=27 | 1.3105e-07 | 0.00055914 | met on the schematic |
 | Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.0011543 | V | sf_cold ramp=10u sample 16 | 3.7336e-08 | 0.0011543 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0888 | us | slow_cold temp=-40 | 0.64906 | 1.0888 | met on the schematic |
-| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.5 | V | sf_cold temp=105 | 1.5 | 1.5 | met on the schematic (stretch) |
-| Quiescent current at 1.8 V, typical | at most 10 | 8.2872 | uA | tt | 8.2872 | 8.2872 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0852 | us | slow_cold temp=-40 | 0.64907 | 1.0852 | met on the schematic |
+| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.5 | V | fast_hot temp=105 | 1.5 | 1.5 | met on the schematic (stretch) |
+| Quiescent current at 1.8 V, typical | at most 10 | 8.2873 | uA | tt | 8.2873 | 8.2873 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| Model falling trip against the transistors | at most 5 | 1.029 | mV | sf_cold | 0.716 | 1.029 | met on the schematic |
+| Model falling trip against the transistors | at most 5 | 1.018 | mV | sf_cold | 0.755 | 1.018 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp | at most 0 | 0 |  | tt ramp=1u temp=-40 | 0 | 0 | met on the schematic |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp, in every mismatch sample | at most 0 | 0 |  | tt ramp=10u sample 1 | 0 | 0 | met on the schematic |
-| RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | sf_cold ramp=10u temp=105 | 1.71 | 1.98 | met on the schematic |
-| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 2 | 1.71 | 1.98 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.5751e-05 | V | fast_hot ramp=1u temp=27 | 3.8963e-06 | 3.5751e-05 | met on the schematic |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 9.69 | mV | fast_hot ramp=1m temp=-40 | 9.69 | 360.81 | met on the schematic |
+| RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | slow_cold ramp=1u temp=27 | 1.71 | 1.98 | met on the schematic |
+| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 3 | 1.71 | 1.98 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.5845e-05 | V | fast_hot ramp=1u temp=27 | 3.8963e-06 | 3.5845e-05 | met on the schematic |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 10.165 | mV | fast_hot ramp=1m temp=27 | 10.165 | 360.69 | met on the schematic |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met on the schematic |
 | RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.8625e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.131e-10 | 5.8625e-09 | met on the schematic |
-| Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 184.87 | mV | sf_cold temp=105 | 184.87 | 317.74 | met on the schematic |
-| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 118.17 | mV | sf_cold temp=105 sample 14 | 118.17 | 580.28 | met on the schematic |
+| Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 185.09 | mV | sf_cold temp=105 | 185.09 | 317.72 | met on the schematic |
+| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 118.17 | mV | sf_cold temp=105 sample 14 | 118.17 | 581.7 | met on the schematic |
 | Hold block alone asserted within 1.5 us of the rail passing V_hold, on 0.1 to 3 us falls to 0.1 and 0.4 V below it | at most 1.5 | 0.61034 | us | slow_cold depth=0.1 edge=3u temp=27 | 0 | 0.61034 | met on the schematic |
-| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 58.911 | us | slow_cold temp=-40 | 58.911 | 59.351 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.94536 | us | slow_cold low=1.45 temp=-40 | 0.07758 | 0.94536 | met on the schematic |
-| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 59.055 | us | slow_cold low=1.45 temp=-40 | 59.055 | 59.922 | met on the schematic |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.86124 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.40633 | 0.86124 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 58.915 | us | slow_cold temp=-40 | 58.915 | 59.351 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.94512 | us | slow_cold low=1.45 temp=-40 | 0.07743 | 0.94512 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 59.055 | us | slow_cold low=1.45 temp=-40 | 59.055 | 59.923 | met on the schematic |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.86122 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.40763 | 0.86122 | met on the schematic |
 | RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.898 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.898 | 59.252 | met on the schematic |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N falls exactly once from the start of a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | sf_cold dwell=2u low=0.8 temp=-40 | 1.71 | 1.98 | met on the schematic |
-| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | sf_cold dwell=0.3u low=1.0 temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | slow_cold dwell=10u low=0.8 temp=-40 | 1.71 | 1.98 | met on the schematic |
+| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
 | RESET_N falls exactly once on a dip that returns to 1.55 V or 1.615 V | at least 1, at most 1 | 1 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 4.5543e-06 | V | tt back=1.615 dwell=0.3u low=1.2 temp=27 | -4.4356e-06 | 4.5543e-06 | met on the schematic |
-| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=3u dwell=0.5u temp=105 | 1.7099 | 1.9799 | met on the schematic |
-| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | slow_cold after=1u dwell=1.5u temp=105 | 1.71 | 1.98 | met on the schematic |
-| Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.291 | uA | fs_hot temp=105 | 6.6622 | 11.291 | met on the schematic |
-| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 10.223 | mV | tt sample 1 | 2.635 | 10.223 | met on the schematic |
+| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 4.4425e-06 | V | slow_cold back=1.615 dwell=0.3u low=1.2 temp=27 | -2.9433e-06 | 4.4425e-06 | met on the schematic |
+| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=2u dwell=3u temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | slow_cold after=3u dwell=0.5u temp=-40 | 1.71 | 1.98 | met on the schematic |
+| Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.291 | uA | fs_hot temp=105 | 6.6623 | 11.291 | met on the schematic |
+| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 10.109 | mV | tt sample 1 | 2.5795 | 10.109 | met on the schematic |
 | Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11.9, at most 12.95 | 12.474 |  | fast_hot | 12.419 | 12.474 | met on the schematic |
 
 `signoff run signoff/boora_core.toml` in the same run passes DRC, LVS and the falling trip of the
@@ -165,7 +164,7 @@ in `signoff/`, then the open items):
 
     make test
 
-`make test` took 15 min 48 s on 8 cores and 117 CPU-minutes in the run above, most of it in the mismatch samples of
+`make test` took 15 min 3 s on 8 cores and 111 CPU-minutes in the run above, most of it in the mismatch samples of
 the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
 narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make race-edge` sweeps the
