@@ -372,6 +372,10 @@ with an empty HOME on the 8-core machine.
      - 15 min 3 s
      - 111.5 CPU-minutes (108.3 user, 3.2 sys)
      - SIGNOFF PASS on both configurations
+   * - 274a16c (documents only since c5e081d)
+     - 15 min 28 s
+     - 113.4 CPU-minutes (110.2 user, 3.2 sys)
+     - SIGNOFF PASS on both configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of
 the machine: trip 24.9 (550 runs), por 17.3 (390), model 12.2 (5), valid 10.0 (465), recovery 9.5

@@ -168,7 +168,8 @@ in `signoff/`, then the open items):
 the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
 narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make race-edge` sweeps the
-arrival of a dip across the end of the release time in 2 ns steps, `make step-worst` runs the step
+arrival of a dip across the end of the release time in 2 ns steps, `make race-falls` runs dips
+during the release time on 0.3, 1 and 3 us falls, `make step-worst` runs the step
 bench on a part trimmed to a 1.54 V trip at slow_cold, and `make crossings` runs the benches at the
 crossings of process, supply, temperature and passives that lie beyond the locked corners
 (benches/crossings.toml). `make ramp-rate` and `make yield` run the model over supply ramp rates and
