@@ -9,13 +9,12 @@ BOORA hold release against the lowest valid supply
 .param rate = 1
 .param bottom = 0.3
 .param top = 1.5
-.param sweep_rate = {rate}
-.param sweep = {(top - bottom) / sweep_rate * 1e-3}
+.param sweep = {(top - bottom) / rate * 1e-3}
 .param supply_step = 5
 .csparam fall_start = 40u
 .csparam fall_end = {40u + sweep}
 .csparam tstop = {40u + 2 * sweep}
-.csparam tmax = {supply_step / sweep_rate * 1e-6}
+.csparam tmax = {supply_step / rate * 1e-6}
 .csparam top_v = {top}
 .csparam bottom_v = {bottom}
 

@@ -97,9 +97,13 @@ def pin_alters(pattern):
     return lines
 
 
+def ramp_points(top, bottom, span, rate):
+    return (f"0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} "
+            f"{APPROACH_S + 10e-6:g} {top} {RAMP_START_S:g} {top} {ramp_end_s(span, rate):g} {bottom}")
+
+
 def ramp_alter(top, bottom, span, rate):
-    return (f"alter @vsup[pwl] = [ 0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} "
-            f"{APPROACH_S + 10e-6:g} {top} {RAMP_START_S:g} {top} {ramp_end_s(span, rate):g} {bottom} ]")
+    return f"alter @vsup[pwl] = [ {ramp_points(top, bottom, span, rate)} ]"
 
 
 def build_deck(header, netlist, monitor, testbench, folder, plan):
@@ -112,9 +116,7 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
         f".include {monitor}",
         f".include {testbench}",
         "",
-        f".param top={HIGH_V} span={FAST_SPAN_V} rate={FAST_RATE:g}",
-        f"vsup sup 0 pwl(0 0 {POWER_UP_S:g} {HIGH_V} {APPROACH_S:g} {HIGH_V} {APPROACH_S + 10e-6:g} {{top}}",
-        f"+ {RAMP_START_S:g} {{top}} {{{RAMP_START_S:g} + span / rate}} {{top - span}})",
+        f"vsup sup 0 pwl({ramp_points(HIGH_V, f'{HIGH_V - FAST_SPAN_V:g}', FAST_SPAN_V, FAST_RATE)})",
         "",
         "* Each run rewrites the TRIM resistors and the supply corners with alter, which keeps the",
         "* parsed circuit. A reset would read the netlist and the models again, 0.3 s a run.",
