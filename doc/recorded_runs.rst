@@ -376,6 +376,11 @@ with an empty HOME on the 8-core machine.
      - 15 min 28 s
      - 113.4 CPU-minutes (110.2 user, 3.2 sys)
      - SIGNOFF PASS on both configurations
+   * - f9109ae (the trim deck's first ramp written from its alter points; all 4682 figures equal
+       to those of c5e081d)
+     - 15 min 53 s
+     - 117.1 CPU-minutes (113.8 user, 3.3 sys)
+     - SIGNOFF PASS on both configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of
 the machine: trip 24.9 (550 runs), por 17.3 (390), model 12.2 (5), valid 10.0 (465), recovery 9.5
