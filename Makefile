@@ -5,7 +5,7 @@ BENCH ?= function
 CORNER ?= tt
 
 .PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings model-fit ramp-rate yield \
-	dvbe plots pending clean race-edge race-falls
+	dvbe plots pending clean race-edge race-falls idle
 
 all: test
 
@@ -61,9 +61,14 @@ race-falls:
 	signoff sim $(CONFIG) race --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at edge=300n,1u,3u --at dwell=1.5u \
 	  --out build/race-falls
 
+# a 10 us dip to 1.5 V 60 us and 1 ms after power-up, every corner
+idle:
+	signoff sim $(CONFIG) recovery --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at low=1.5 --at dwell=10u \
+	  --at start=60u,1m --at temp=-40,105 --out build/idle
+
 # shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings:
-	signoff sim benches/crossings.toml trip por step recovery dip race valid hold iq function --samples 0 \
+	signoff sim benches/crossings.toml trip por step recovery dip race ripple release valid hold iq function --samples 0 \
 	  --corner slow_cold,ff_hot_low,ss_passives_low,ff_passives_high --out build/crossings
 
 # model fitted at every corner, from block runs on the drawn core

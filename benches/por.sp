@@ -30,6 +30,8 @@ set num_threads=1
 save v(VDD) v(RESET_N)
 
 * place the static rising trip
+* The placing sweeps are quasi-static and run at reltol=1e-3 (recorded runs, "Bench cost").
+option reltol=1e-3
 tran 1u 360u 0 5u
 let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran low_level find v(RESET_N) at=55u
@@ -40,11 +42,11 @@ end
 meas tran t_placed when half=0 rise=1 td=60u
 meas tran placed_v find v(VDD) at=t_placed
 
-* Cross it at 0.05 mV/us from 25 mV below the placed value. The 1 mV/us run reads high by the
-* comparator's lag and the release time, so the static trip lies below it.
-let start = placed_v - 0.025
-let finish = start + 0.035
-let tslow = 70u + 0.035 / 50
+* Cross it at 0.05 mV/us from 18 mV below the placed value. The 1 mV/us run reads high by the
+* comparator's lag and the release time, 0.9 mV low to 9.4 mV high in every run of the sign-off.
+let start = placed_v - 0.018
+let finish = start + 0.022
+let tslow = 70u + 0.022 / 50
 set start = "$&start"
 alter @vsup[pwl] = [ 0 0 20u 1.45 50u 1.45 70u $&start $&tslow $&finish ]
 tran 1u $&tslow 0 5u
@@ -68,11 +70,14 @@ let hold_start = ramp_time + 1u
 let hold_mid = ramp_time + 2u
 let hold_end = ramp_time + 3u
 alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&top_v $&hold_end $&top_v ]
-* Bound the step only as the ramp requires. Past the ramp the supply is flat, so the step control
-* alone resolves the release.
+* return to the project's tolerance for the power-up
+option reltol=1e-4
+
+* Bound the step only as the slow ramps require, at a 2000th of the ramp and 0.2 us at least. The
+* step control alone resolves the fast ramps and, past the ramp, the release.
 let tmax = ramp_time / 2000
-if tmax < 50n
-  let tmax = 50n
+if tmax < 0.2u
+  let tmax = 0.2u
 end
 tran 10n $&tstop 0 $&tmax
 

@@ -22,7 +22,7 @@ vsup sup 0 pwl(0 0 20u {vdd} {start} {vdd} {start + edge} {low} {start + edge + 
 set num_threads=1
 save v(VDD) v(RESET_N)
 let tstop = dip_end + 100u
-tran 2n $&tstop 0 0.2u
+tran 2n $&tstop 0 0.5u
 
 * check that the part came up
 let up_time = dip_start - 1u
@@ -49,6 +49,13 @@ if releases = 0
   let release_v = v(VDD)[points-1]
 end
 echo "release_v = $&release_v"
+
+* release from the end of the dip
+if releases > 0
+  meas tran t_release when v(RESET_N)=0.9 rise=1 td=dip_end
+  let release_us = (t_release - dip_end) * 1e6
+  echo "release_us = $&release_us"
+end
 
 * RESET_N at the end, high after a return above the rising trip and low after one inside the band
 let end_v = v(RESET_N)[length(v(RESET_N)) - 1]

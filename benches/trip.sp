@@ -3,6 +3,10 @@ BOORA trip points from slow supply crossings
 .include ip/boora.spice
 .include benches/testbench.spice
 
+* The sweeps are quasi-static, so they run at reltol=1e-3, which reads their figures within a
+* fraction of a millivolt of reltol=1e-4 in under half the time (recorded runs, "Bench cost").
+.options reltol=1e-3
+
 .param rate = 0.05
 .csparam crossing_rate = {rate}
 
@@ -34,10 +38,11 @@ let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran t_placed when half=0 fall=1 td=100u
 meas tran placed_v find v(VDD) at=t_placed
 
-* falling run: from 25 mV above the placed trip down 35 mV at {rate} mV/us
-let fall_top = placed_v + 0.025
-let fall_bottom = fall_top - 0.035
-let fall_end = 110u + 0.035 / crossing_rate * 1e-3
+* falling run: from 12 mV above the placed trip down 18 mV at {rate} mV/us
+* The slow crossing lay 1.8 mV below to 3.6 mV above the placed trip in every run of the sign-off.
+let fall_top = placed_v + 0.012
+let fall_bottom = fall_top - 0.018
+let fall_end = 110u + 0.018 / crossing_rate * 1e-3
 let flat_1 = fall_end + 1u
 let flat_2 = fall_end + 2u
 let tstop = fall_end + 5u
@@ -64,17 +69,18 @@ if fall_v > $fall_top - 0.005
   quit 1
 end
 
-* rising run: a dip to 1.42 V, a fast approach to 10 mV below the falling trip just measured,
-* then 70 mV up at {rate} mV/us, which covers up to 60 mV of hysteresis
+* rising run: a dip to 1.42 V, a fast approach to 5 mV above the falling trip just measured, then
+* 55 mV up at {rate} mV/us, which reads 10 to 60 mV of hysteresis and fails on less
 set fall = "$&fall_v"
-let rise_start = fall_v - 0.01
-let rise_top = rise_start + 0.07
-let rise_end = 140u + 0.07 / crossing_rate * 1e-3
+let rise_start = fall_v + 0.005
+let rise_top = rise_start + 0.055
+let rise_end = 140u + 0.055 / crossing_rate * 1e-3
 let tstop = rise_end + 5u
+set rise_start = "$&rise_start"
 alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u 1.42 130u 1.42 140u $&rise_start $&rise_end $&rise_top ]
 tran 1u $&tstop 0 5u
 
-* rising crossing, which must come after the approach
+* rising crossing, which must come after the approach and clear of it
 let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran low_level find v(RESET_N) at=125u
 if low_level > 0.2
@@ -92,6 +98,10 @@ if t_rise < 150u
   quit 1
 end
 meas tran rise_v find v(VDD) at=t_rise
+if rise_v < $rise_start + 0.005
+  echo "trip: RESET_N rose within 5 mV of the start of the slow ramp, at $&rise_v V"
+  quit 1
+end
 let hyst = 1000 * (rise_v - $fall)
 echo "hyst_mv = $&hyst"
 .endc

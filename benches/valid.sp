@@ -3,6 +3,10 @@ BOORA hold release against the lowest valid supply
 .include ip/boora.spice
 .include benches/testbench.spice
 
+* The sweeps are quasi-static, so they run at reltol=1e-3, which reads the hold margins within 5 mV
+* of reltol=1e-4 in about half the time (recorded runs, "Bench cost").
+.options reltol=1e-3
+
 * sweep rate in mV/us, levels, largest step in mV of supply
 * At 1 mV/us and 5 mV steps the margins read within 5 mV of a 0.25 mV/us sweep with 2 mV steps,
 * mostly low, and a run takes about 1 s, which the mismatch rows at three temperatures need.
@@ -23,13 +27,13 @@ vsup sup 0 pwl(0 0 5u {vdd} 10u {vdd} 20u {top} 40u {top} {40u + sweep} {bottom}
 
 .control
 set num_threads=1
-save v(VDD) v(xdut.hold) v(xdut.xstage2.csn) v(xdut.xcore.a) v(xdut.xcore.b)
+save v(VDD) v(xdut.hold) v(xdut.xstage2.csn) v(xdut.a) v(xdut.b)
 tran 0.1u $&tstop 0 $&tmax
 
 * csn below half the supply is a good reading, which is wrong everywhere on the sweep
 let hold_half = v(xdut.hold) - 0.5 * v(VDD)
 let csn_half = v(xdut.xstage2.csn) - 0.5 * v(VDD)
-let branch = v(xdut.xcore.a) - v(xdut.xcore.b) - 4m
+let branch = v(xdut.a) - v(xdut.b) - 4m
 let falling = (time ge fall_start) * (time le fall_end)
 let rising = time ge fall_end
 

@@ -31,7 +31,7 @@ LOAD_F = 100e-15
 SWEEP_START_V = 1.0
 SWEEP_STOP_V = 1.6
 SWEEP_STEP_V = 1e-3
-SAVED = ("vdiv", "xcore.a", "xcore.b", "xcore.e12")
+SAVED = ("vdiv", "a", "b", "xcore.e12")
 SIMULATOR = spice.SIMULATOR
 
 
@@ -172,7 +172,7 @@ def build_deck(header, netlist, folder, temperatures=TEMPERATURES):
         "vsupply VDD 0 {vdd}",
         f"vdivider source 0 {SWEEP_START_V}",
         f"rthevenin source vdiv {THEVENIN_OHMS:g}",
-        "xcore VDD 0 vdiv nbias o1 boora_core",
+        "xcore VDD 0 vdiv nbias o1 a b boora_core",
         "xbias VDD 0 nbias boora_bias",
         f"cload o1 0 {LOAD_F:g}",
         "",

@@ -27,11 +27,12 @@ HYST_DEGREE = 2
 HOLD_DEGREE = 3
 
 # Comparator sweeps (V at the core input) and divider sweep (V at the supply)
-# Each point of a sweep costs milliseconds under the kit's models, so the comparator is swept
-# coarsely and then finely about its crossing, and the divider, which is linear within 0.01 mV over
-# 25 mV of supply, coarsely.
+# Each point of a sweep costs milliseconds under the kit's models, so the comparator is swept in
+# 10 mV, then 1 mV and then 0.1 mV steps about its crossing, and the divider, which is linear within
+# 0.01 mV over 25 mV of supply, in 25 mV steps.
 FIRST_SUPPLY_V = 1.60
-INPUT_SWEEP = (0.85, 1.30, 2e-3)
+INPUT_SWEEP = (0.85, 1.30, 10e-3)
+MEDIUM_SWEEP = (12e-3, 1e-3)
 FINE_SWEEP = (4e-3, 0.1e-3)
 SUPPLY_SWEEP = (1.40, 1.85, 25e-3)
 
@@ -251,6 +252,7 @@ def trim_nodes(code):
 
 def comparator_deck(header, netlist, folder, supplies):
     start, stop, step = INPUT_SWEEP
+    medium_span, medium_step = MEDIUM_SWEEP
     fine_span, fine_step = FINE_SWEEP
     lines = [
         "* BOORA comparator block, core input swept",
@@ -258,7 +260,7 @@ def comparator_deck(header, netlist, folder, supplies):
         f".include {netlist}",
         "vsup VDD 0 1.6",
         "vin vdiv 0 1.0",
-        "xcore VDD 0 vdiv nbias o1 boora_core",
+        "xcore VDD 0 vdiv nbias o1 a b boora_core",
         "xbias VDD 0 nbias boora_bias",
         "xstage2 VDD 0 o1 nbias 0 VDD ok uv boora_stage2",
         "",
@@ -268,13 +270,17 @@ def comparator_deck(header, netlist, folder, supplies):
         half = 0.5 * supplies[temp]
         lines += [
             "",
-            f"* {temp} C, coarse then fine about the crossing",
+            f"* {temp} C, coarse, medium and fine about the crossing",
             f"set temp = {temp}",
             f"alter vsup dc = {supplies[temp]:.6f}",
             f"dc vin {start} {stop} {step}",
             f"meas dc coarse when v(xstage2.cs)={half:.6f} rise=1",
-            f"let fine_start = coarse - {fine_span}",
-            f"let fine_stop = coarse + {fine_span}",
+            f"let medium_start = coarse - {medium_span}",
+            f"let medium_stop = coarse + {medium_span}",
+            f"dc vin $&medium_start $&medium_stop {medium_step}",
+            f"meas dc medium when v(xstage2.cs)={half:.6f} rise=1",
+            f"let fine_start = medium - {fine_span}",
+            f"let fine_stop = medium + {fine_span}",
             f"dc vin $&fine_start $&fine_stop {fine_step}",
             f"wrdata {folder}/comparator_t{temp}.dat v(vdiv) v(xstage2.cs) v(VDD) i(vin)",
             "destroy all",
@@ -318,12 +324,11 @@ def divider_deck(header, netlist, folder, corner_code, loads):
               f"xdivider_open VDD 0 {pins} 0 vdiv_open boora_divider",
               "", *control_lines()]
     saved = " ".join(["v(VDD)"] + [f"v(vdiv_{code + 8})" for code in CODES] + ["v(vdiv_low)", "v(vdiv_open)"])
+    sources = [f"iload_{code + 8}" for code in CODES] + ["iload_low"]
     for temp in FIT_TEMPERATURES:
+        lines += ["", f"* {temp} C"]
+        lines += [f"alter {source} dc = {loads[temp]:.6e}" for source in sources]
         lines += [
-            "",
-            f"* {temp} C",
-            f"alterparam load = {loads[temp]:.6e}",
-            "reset",
             f"set temp = {temp}",
             f"dc vsup {start} {stop} {step}",
             f"wrdata {folder}/divider_t{temp}.dat {saved}",
@@ -409,10 +414,10 @@ def response_deck(header, netlist, folder, levels):
         f" {RELEASE_AT_S + EDGE_S:g} {levels['high']:.6f} {STEP_AT_S:g} {levels['high']:.6f}"
         f" {STEP_AT_S + EDGE_S:g} {{source_low}})",
         f"rin source vdiv {levels['resistance']:.6e}",
-        "xcore VDD 0 vdiv nbias o1 boora_core",
+        "xcore VDD 0 vdiv nbias o1 a b boora_core",
         "xbias VDD 0 nbias boora_bias",
         "xstage2 VDD 0 o1 nbias 0 released ok uv boora_stage2",
-        "xoutput VDD 0 ok 0 nbias released RESET_N boora_output",
+        "xoutput VDD 0 ok 0 nbias released a b RESET_N boora_output",
         "xload RESET_N 0 0 VDD VDD load_out sky130_fd_sc_hd__buf_4",
         "cload RESET_N 0 0.5p",
         "",

@@ -21,16 +21,17 @@ TRIM_TEMPERATURE = 27
 
 # Supply profile (s, V, V/s)
 # Every run powers up, settles at 1.75 V, steps down to the top of its ramp and ramps down. A first ramp
-# at 1 mV/us places a 35 mV window, which a second run crosses at 0.05 mV/us.
+# at 1 mV/us places a 16 mV window, which a second run crosses at 0.05 mV/us. The slow crossing lay
+# 0.3 mV above to 2.3 mV below the fast one in every trim run of the sign-off.
 POWER_UP_S = 20e-6
 APPROACH_S = 60e-6
 RAMP_START_S = 80e-6
 HIGH_V = 1.75
 FAST_SPAN_V = 0.30
 FAST_RATE = 1e3
-SLOW_SPAN_V = 0.035
+SLOW_SPAN_V = 0.016
 SLOW_RATE = 50.0
-WINDOW_ABOVE_V = 0.025
+WINDOW_ABOVE_V = 0.010
 STEP_S = 0.5e-6
 MAX_STEP_S = 2e-6
 
@@ -115,6 +116,9 @@ def build_deck(header, netlist, monitor, testbench, folder, plan):
         f".include {netlist}",
         f".include {monitor}",
         f".include {testbench}",
+        "",
+        "* The ramps are quasi-static, so they run at reltol=1e-3 (recorded runs, \"Bench cost\").",
+        ".options reltol=1e-3",
         "",
         f"vsup sup 0 pwl({ramp_points(HIGH_V, f'{HIGH_V - FAST_SPAN_V:g}', FAST_SPAN_V, FAST_RATE)})",
         "",

@@ -302,7 +302,8 @@ the project.
        so the dip rejection after the release is unchanged. The deglitch capacitor is split 0.21 pF
        to VDD and 0.31 pF to VSS, with the same total. Dips that arrive within a few nanoseconds of
        the end of the release time and dips on 0.3 to 3 us falls are recorded by ``make race-edge`` and
-       ``make race-falls``, and their remaining misses stand in signoff/pending.
+       ``make race-falls``, and their remaining misses stand in signoff/pending. This detector read
+       ripple as a dip and was replaced under R22.
      - Project rows ``race_release_level`` and ``race_end_level``.
    * - R21
      - The decision chattered on slow rising crossings
@@ -315,3 +316,69 @@ the project.
        rising pass of the trip bench at tt, 27 C needs 725 time points instead of 1241, and the
        rising trip moved 0.4 to 0.6 mV lower.
      - ``trip_rise``, ``hysteresis`` and the time points of the trip bench (recorded runs).
+
+Review of the release detector
+------------------------------
+
+The monitor was reviewed once more after the drop detector of R20 landed, by simulating cases at the
+five corners and at crossings of process and passives, and by reading the netlists and benches. The
+dip during the release time released at 1.7099 V or above in all 180 runs, but the detector read
+regulator ripple as a dip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 26 22
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Ripple kept RESET_N low for good
+     - A 20 us power-up to a rail of 1.71 V to 1.71 V + pp, with the ripple present from the start.
+       On the ripple bench with the circuit of b94829e, 27 of 60 runs at the five corners (100 and
+       200 mV at 0.3, 1 and 3 MHz, -40 and 105 C) never released RESET_N in the 80 us run, 26 of
+       the 30 with 200 mV among them. Of 60 mismatch samples with 100 mV at 1 MHz at slow_cold and
+       sf_cold, 28 never released and 4 released only after 15.6 to 38.6 us. The detector compared
+       the rail with its own recent peak through a 2:1 current ratio, about 20 to 30 mV, so ripple
+       of more than that read as a dip on every cycle.
+     - serious
+     - The peak detector is replaced by a second input stage on the core's branch nodes a and b,
+       biased only while RESET_N is low. It reads a dip only when the rail is below a level about
+       15 mV under the rising trip. Both inputs are low-pass filtered with the same 0.26 us and the b
+       input is led from the rail through a MIM capacitor, so the stage sees the rail's own level
+       with 1 to 1.4 times the DC slope at every frequency. Ripple then counts only as deep as it
+       is, and a 1.71 V floor stays about 90 mV above the level. The race rows stay met, and their
+       finer records (third attempt) are in the recorded runs.
+     - ``ripple_release``, ``ripple_release_mismatch``; ``race_release_level``, ``race_end_level``
+   * - R23
+     - The detector's threshold was a bare current ratio of 1 um2 devices
+     - At slow_cold, 200 samples with the detector armed at 1.5 V rested 22.9 to 708 mV below VDD,
+       and one fired eleven times on 20 mV of 2 MHz ripple (simulated beside the project).
+     - serious
+     - The threshold is the bandgap level of the branch nodes with a designed offset of 1.2 mV at
+       the pair (58 against 60 um of width). The pair is 116 um2 a side and the pfet_01v8_lvt
+       mirror 36 um2 in strong inversion, 0.74 mV sigma in DC sweeps of the output block (not
+       kept). One common-source stage at the mirror's current density gives the logic threshold.
+     - ``ripple_release_mismatch`` at slow_cold and sf_cold
+   * - R24
+     - The release time spread 3:1 over mismatch
+     - Over 200 samples the release time ran 4.41 to 12.79 us at slow_cold and 1.48 to 4.55 us at
+       fs_hot. On the release bench with the circuit of b94829e, 30 samples ran 6.10 to 12.25 us
+       (sigma 18%) at slow_cold and 3.11 to 5.30 us (13%) at fs_hot. Every mirror from the bias unit
+       runs near moderate inversion.
+     - moderate
+     - The timer's reference is a 1.3 Mohm res_high_po string into an nfet_01v8_lvt diode, drawn
+       only while RESET_N is low, and the sink mirrors the diode in strong inversion at 0.27 V of
+       overdrive. A keeper holds rail_low down once the reference is off.
+     - ``release_spread`` (sigma over mean at most 5%), ``por_hold_fast_mismatch``
+   * - R25
+     - The detector woke with a stale memory
+     - Once armed after a long time with RESET_N high, the memory read a drop until it had fallen
+       about 0.45 V.
+     - minor
+     - The new detector holds no memory of the rail. Its inputs always follow the branch nodes, and
+       its output is held at "good" while it is disarmed.
+     - ``make idle`` (recorded runs)

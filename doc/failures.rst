@@ -239,3 +239,68 @@ in a scratch copy removed the chatter. The sink now takes its gate from its own 
 nbias. A first mirror of 0.42/4 devices with the sink left at 1.25/4 shortened the release time at
 tt from 5.22 to 4.40 us, and sizing the mirror's diode instead left the hot corners 20% short, so
 the diode matches the input device and the sink is 1.12/4, which gives 5.21 us at tt.
+
+Ripple read as a dip
+--------------------
+
+The drop detector of the release race compared the rail with its own recent peak through a 2:1
+current ratio. Regulator ripple deeper than about 25 mV fell faster than the memory could follow, so
+it read as a dip on every cycle and restarted the release time for good. On the ripple bench with the
+circuit of b94829e, 27 of 60 runs on a 1.71 V floor never released RESET_N. A threshold taken from a
+drop cannot separate a 200 mV ripple from a 210 mV dip at 1.71 V, so the detector now senses the
+rail's level through the core's branch nodes (design review, R22).
+
+Lead that peaked at the ripple frequencies
+------------------------------------------
+
+The branch nodes answer a supply step only after 100 to 250 ns, too late for a dip at the end of the
+release time, so the detector's b input was first led from the rail through a MIM capacitor with a
+resistor to b. AC runs of the detector's inputs put the gain at 2.3 to 2.8 times the DC slope from
+3 to 10 MHz, because node a carries its own delayed ripple and the lead added to it. The ripple bench
+then missed every run with 200 mV at 3 MHz at the cold corners. Node a now passes through the same
+low-pass filter as b, so the two branches' dynamics drop out above the filter's corner and the lead
+alone sets the gain there. The gain is 1 to 1.4 times the DC slope at every frequency, and the lead
+is sized at 1.35 times at 3 MHz to see a fast dip sooner.
+
+A second fault showed in the same runs: with only b filtered, and b on the output side of the pair,
+the output's swing reached the high-impedance input through the gate-drain capacitance and took back
+most of the signal. The output side now takes node a, and both inputs sit on 0.8 pF of filter
+capacitance, so about 1% of the swing comes back. It still works against each decision and is part of
+the detector's delay.
+
+Detector threshold off by the inverter
+--------------------------------------
+
+The first detector drove an inverter from the pair's output. Its threshold lay far from the mirror's
+balance level, so the detector read a dip 25 to 53 mV above the comparator's rising trip (scratch
+ramps at 1 mV/us at the five corners), which would have raised the rising trip. A pfet_01v8_lvt
+common source that runs at the mirror's current density now thresholds the output, so it switches
+where the output equals the mirror's diode at every corner.
+
+Release time spread over mismatch
+---------------------------------
+
+The release timer's sink was a chain of three mirrors from the bias unit, built from 0.42/4 nfets and
+1/4 pfet_01v8_lvt devices near moderate inversion. On the release bench with the circuit of b94829e,
+30 samples ran 6.10 to 12.25 us at slow_cold and 3.11 to 5.30 us at fs_hot. Larger copies of the same
+chain came to about 5% sigma in scratch runs, because the bias unit's own diode, which every copy
+mirrors, runs near moderate inversion. The reference is now a resistor string into a diode in strong
+inversion, drawn only while RESET_N is low, and the sink mirrors that diode.
+
+Detector leakage with RESET_N high
+----------------------------------
+
+With RESET_N high the detector's reference branch is switched off, but its pfet diode floated a
+threshold below VDD and fed subthreshold current into the tail's diode, which the 20 times larger
+tail copied. The quiescent current at fs_hot and 105 C rose from 11.27 to 11.58 uA. An nfet holds
+the tail's gate at VSS once released.
+
+Numerical bump with a loose tolerance
+-------------------------------------
+
+While the benches were made cheaper, the whole sign-off run at reltol=1e-3 failed step_held_low_edges
+at fs_hot, 27 C, on a 3 us fall to 0.8 V: RESET_N rose to 0.23 V 1.6 us after the reset. The same
+deck at reltol=1e-5, 1e-4 and 3e-4, or at 1e-3 with a 5 ns step bound, gave 1 to 3 mV, and
+reltol=3e-4 moved a response figure by up to 0.48 us. The step, recovery, race, ripple and release
+benches therefore stay at the project's reltol=1e-4, and only the quasi-static sweeps of the trip,
+valid and trim benches and the placing sweeps of the power-on bench run at 1e-3.

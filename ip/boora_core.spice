@@ -1,6 +1,6 @@
 * BOORA bandgap comparator core
 
-.subckt boora_core VDD VSS vdiv nbias o1
+.subckt boora_core VDD VSS vdiv nbias o1 a b
 
 * branch resistors, 1.41/70 units (16.4 kohm) at a characterised width, interdigitated when drawn
 * R1a and R1b: 23 units each, so that (R1 + 2 R_th)/R2 centres the bow of the trip with the divider's R_th of 91 kohm

@@ -1,6 +1,6 @@
 * BOORA output stage
 
-.subckt boora_output VDD VSS ok hold nbias released RESET_N
+.subckt boora_output VDD VSS ok hold nbias released a b RESET_N
 
 * invert hold for the presets
 xhp hold_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate
@@ -12,35 +12,53 @@ xhn hold_n hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12
 xpi rail_low ok VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load is the 440 kohm string only
 xni rail_low ok sink VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only, the sink limits
 
-* bias the release timer
-* The sink gets its own copy of nbias. Its drain swings the full rail, and with its gate on nbias
-* each swing kicked the comparator's tail, so ok chattered on slow rising crossings.
-xsr1 sink_ref nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.1 of a bias unit, least extra current
-xsr2 sink_ref sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, as xsr3
-xsr3 sink_bias sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with xsr2
-xsr4 sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xsr1, so their narrow-width errors cancel over temperature
+* set the release time from a resistor while RESET_N is low
+* Mirrors of nbias spread the release time 3:1 over mismatch, because the bias unit runs near
+* moderate inversion. A resistor current hardly varies over mismatch, and the diode and the sink run in
+* strong inversion at 0.27 V of overdrive. The keeper holds rail_low down once the reference is off.
+xtsw timer_top released VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xrt1 timer_top timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ four 325 kohm units, about 1 uA at 1.8 V, tt
+xrt2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xrt3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xrt4 timer3 timer_ref VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xtd timer_ref timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.1, 40 um2 for 1% matching
+xsink1 sink timer_ref sink_mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series for L 40, 0.21 of the diode, 5 us at tt
+xsink2 sink_mid timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsink1
+xkeep sink released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats leakage only, xni isolates it when ok falls
 
-* time the release
-* rail_low falls through a starved sink, so a good reading must last a few microseconds before the filter
-* node reaches the falling threshold, while a low reading recharges it through the resistors alone.
-* The sink follows the bias, as the tail does, so the release time tracks the comparator's settling.
-xsink sink sink_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.12 l=4 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ 2.7 times xsr4, 5.2 us at tt
+* bias the drop detector while RESET_N is low
+xdn det_switch nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+xde det_ref bad det_switch VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
+xdr det_ref det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the switching off nbias
+xdf det_bias det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xdr
+xdb det_bias det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdt det_tail det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 times xdb, 18 uA at tt for a fast decision
+xdo det_bias released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the tail off once released, 0.36 uA of leakage at fs, 105 C otherwise
 
-* detect a fast drop of the rail
-* memory holds the rail less one diode drop on its MIM plate. A fall faster than xds can follow
-* turns xdm1 and xdm2 off, and xdo pulls steady down. The comparator sees such a dip only after its
-* response time, which can come after the release time has run out.
-* The detector draws only while RESET_N is low. Until memory has settled after arming it reads a
-* drop, which only presets the filter.
-xdr det_feed sink_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight times xsr3, 0.13 uA at slow_cold for speed
-xda det_bias bad det_feed VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
-xdb det_bias det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ own diode, clear of the timer's kicks
-xdd memory memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
-xdc memory VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, so falls slower than about 0.2 V/us at tt go unseen
-xds memory det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1:1 with xdb
-xdm1 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units of xdd against one of xds, for margin over mismatch
-xdm2 steady memory VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xdm1
-xdo steady det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xds
+* filter both branch nodes and lead bd from the rail
+* Both inputs are low-passed with the same 0.26 us, and bd follows a rail step through xcf, so the
+* pair sees the rail's own level at every frequency, 1 to 1.4 times the DC slope. Ripple then counts
+* only as deep as it is, and a dip is seen as it arrives.
+xra a ad VSS sky130_fd_pr__res_high_po w=0.35 l=350
+xca ad VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+xrb b bd VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ as xra
+xcb bd VSS sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ with xcf, the same area as xca
+xcf VDD bd sky130_fd_pr__cap_mim_m3_1 w=8.43 l=8.43 $ sets the lead, 1.35 times the slope of a - b with VDD
+
+* compare ad with bd
+* xsa is narrower, so the detector reads a dip only when the rail is about 15 mV below the rising trip.
+xsa det_out ad det_tail VSS sky130_fd_pr__nfet_01v8_lvt w=58 l=2 ad=16.82 as=16.82 pd=116.58 ps=116.58 $ 0.74 mV sigma with the mirror
+xsb det_mir bd det_tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 1.2 mV above xsa at the decision
+xma det_mir det_mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong inversion, a fifth of the pair's gm
+xmo det_out det_mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xma
+xdz det_out bad VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reads good while disarmed
+
+* threshold the detector
+* The common source runs at the mirror's current density, so it switches where det_out equals det_mir.
+xdc det_high det_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=6 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ a fifth of xmo at a fifth of its current
+xdl det_high det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xdb
+xsp steady det_high VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsn steady det_high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * deglitch filter
 xrdg1 rail_low string1 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm a unit, 250 ns with the 0.52 pF
@@ -56,11 +74,11 @@ xcdv filtered VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, 0.52 pF in
 * preset the filter to rail low
 xpre filtered hold_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fills 0.52 pF within 0.15 us at 1 V and -40 C; l=1 for its leakage at ff, 105 C
 
-* restart the release time on a fast drop
+* restart the release time on a dip
 * Only while RESET_N is low, so a dip after the release is still left to the comparator and the
 * deglitch filter. RESET_N rather than released gates the path, because released would cut it off
 * halfway through a flip that the detector could still reverse.
-xdp1 drop_mid steady VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least load on steady, and not lvt because steady idles 50 mV below VDD
+xdp1 drop_mid steady VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least load on steady
 xdp2 filtered RESET_N drop_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xdp1
 
 * Schmitt trigger
@@ -88,12 +106,16 @@ xnh RESET_N hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 Cw_hold_n hold_n VSS 2f
 Cw_rail_low rail_low VSS 1f
 Cw_sink sink VSS 1f
-Cw_sink_ref sink_ref VSS 1f
-Cw_sink_bias sink_bias VSS 1f
-Cw_memory memory VSS 1f
+Cw_timer_ref timer_ref VSS 2f
+Cw_det_ref det_ref VSS 1f
+Cw_det_bias det_bias VSS 3f
+Cw_det_tail det_tail VSS 3f
+Cw_ad ad VSS 3f
+Cw_bd bd VSS 3f
+Cw_det_mir det_mir VSS 2f
+Cw_det_out det_out VSS 2f
+Cw_det_high det_high VSS 1f
 Cw_steady steady VSS 1f
-Cw_det_feed det_feed VSS 1f
-Cw_det_bias det_bias VSS 1f
 Cw_drop_mid drop_mid VSS 1f
 Cw_filtered filtered VSS 3f
 Cw_ptap ptap VSS 1f

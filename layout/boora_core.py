@@ -376,6 +376,8 @@ label("met3", "VSS", X_VSS_LEFT, y_p)
 label("met2", "vdiv", X_VDIV, tracks_bottom["vdiv"])
 label("met2", "nbias", X_PORT, n_tracks_top["nbias"])
 label("met3", "o1", X_O1, m_tracks_bottom["o1"])
+label("met3", "a", X_A, n_tracks_top["a"])
+label("met3", "b", X_B, n_tracks_top["b"])
 label("met2", "VDD", X_PORT, m_tracks_bottom["VDD"])
 
 # write the layout

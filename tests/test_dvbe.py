@@ -232,7 +232,7 @@ def linear_sweep(vdiv, balance_v=1.05):
     node_a = 0.68 + 0.5 * (vdiv - balance_v)
     node_b = 0.68 + 0.9 * (vdiv - balance_v)
     node_e12 = node_b - 0.065 - 0.3 * (vdiv - balance_v)
-    return {"vdiv": vdiv, "xcore.a": node_a, "xcore.b": node_b, "xcore.e12": node_e12}
+    return {"vdiv": vdiv, "a": node_a, "b": node_b, "xcore.e12": node_e12}
 
 
 def test_crossing_known_answer():
@@ -250,7 +250,7 @@ def test_crossing_outside_the_sweep_fails(balance_v):
 
 def test_second_crossing_fails():
     sweep = linear_sweep(np.arange(0.9, 1.2, 0.001))
-    sweep["xcore.b"][50:60] = sweep["xcore.a"][50:60] + 1e-3
+    sweep["b"][50:60] = sweep["a"][50:60] + 1e-3
     with pytest.raises(BenchError, match="3 times"):
         dvbe.find_crossing(sweep)
 
@@ -265,7 +265,7 @@ def test_falling_sweep_fails():
 @pytest.mark.parametrize("returncode, log, message", [
     (1, "swept 27 C\n", "status 1"),
     (0, "", "empty"),
-    (0, "Error: no such vector xcore.a\nswept 27 C\n", "no such vector"),
+    (0, "Error: no such vector a\nswept 27 C\n", "no such vector"),
     (0, "dc simulation(s) aborted\nswept 27 C\n", "aborted"),
     (0, "swept 27 C\n", "1 of 2"),
 ])
@@ -281,14 +281,14 @@ def test_missing_sweep_file_raises(tmp_path):
 
 def test_missing_column_raises(tmp_path):
     path = tmp_path / "dvbe_t27.dat"
-    path.write_text("v-sweep v(vdiv) v(xcore.a) v(xcore.b)\n0.6 0.59 0.58 0.55\n0.7 0.69 0.6 0.57\n")
+    path.write_text("v-sweep v(vdiv) v(a) v(b)\n0.6 0.59 0.58 0.55\n0.7 0.69 0.6 0.57\n")
     with pytest.raises(BenchError, match="lacks"):
         dvbe.read_sweep(path)
 
 
 def test_non_numeric_sweep_raises(tmp_path):
     path = tmp_path / "dvbe_t27.dat"
-    path.write_text("v-sweep v(vdiv) v(xcore.a) v(xcore.b) v(xcore.e12)\n"
+    path.write_text("v-sweep v(vdiv) v(a) v(b) v(xcore.e12)\n"
                     "0.6 0.59 0.58 0.55 0.54\n0.7 0.69 nan(ind) 0.57 0.56\n")
     with pytest.raises(BenchError):
         dvbe.read_sweep(path)

@@ -49,7 +49,7 @@ def supply_profile(time, top):
 
 def slow_run(trip, top=None):
     time = np.arange(0, 786e-6, 1e-6)
-    supply = supply_profile(time, trip + 0.02 if top is None else top)
+    supply = supply_profile(time, trip + 0.008 if top is None else top)
     reset_n = supply * 0.5 * (1 + np.tanh((supply - trip) / 0.5e-3))
     return time, supply, reset_n
 
@@ -315,7 +315,7 @@ def test_short_sweep_raises(tmp_path):
     path = trim.data_path(tmp_path, 0, 27)
     write_sweep(path, 1.6, 0)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:600]) + "\n")
+    path.write_text("\n".join(lines[:300]) + "\n")
     with pytest.raises(SearchError, match="before the ramp ends"):
         trim.collect_trips(tmp_path, [(0, 27)])
 
@@ -372,7 +372,7 @@ def test_fast_ramp_raises():
     fast_end = trim.RAMP_START_S + trim.SLOW_SPAN_V / (2 * trim.SLOW_RATE)
     supply = np.interp(time, [0, trim.POWER_UP_S, trim.APPROACH_S, trim.RAMP_START_S, fast_end],
                        [0, trim.HIGH_V, trim.HIGH_V, 1.62, 1.62 - trim.SLOW_SPAN_V])
-    reset_n = supply * 0.5 * (1 + np.tanh((supply - 1.6) / 0.5e-3))
+    reset_n = supply * 0.5 * (1 + np.tanh((supply - 1.61) / 0.5e-3))
     with pytest.raises(SearchError, match="mV/us"):
         trim.falling_trip(time, supply, reset_n)
 

@@ -3,7 +3,7 @@
 
 .model dpair d is=7e-18 n=1 xti=3 eg=1.11
 
-.subckt boora_core VDD VSS vdiv nbias o1
+.subckt boora_core VDD VSS vdiv nbias o1 a b
 r1a vdiv a 377k
 r1b vdiv b 377k
 r2 b e12 1m

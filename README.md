@@ -25,6 +25,9 @@ last run, the trim table, the model and how to connect the monitor.
                                                   +---------------------+    +-----------------+
 ```
 
+The branch nodes a and b also feed the dip detector in the output block, which is armed only while
+RESET_N is low.
+
 ## Release
 
 RESET_N is asserted within 2 us of the rail falling below the trip, and released only after the
@@ -42,12 +45,18 @@ passing V_hold (the hold bench and the hold_assert row), and the comparator, whi
 V_hold with margin, asserts RESET_N first on falls that end above it.
 
 A dip that arrives while the release time is running restarts it. The comparator sees a 100 ns dip
-only after its response time, so a drop detector in the output block, armed only while RESET_N is
-low, presets the deglitch filter on a fast fall. After the release the detector draws no current,
-and dips are left to the comparator and the deglitch filter as before. Two cases are still missed and
-stand in `signoff/pending` with their figures: a 100 ns dip that arrives within about 2 ns of the end
-of the release time (`make race-edge`), and a dip on a 3 us fall, slower than the detector sees
-(`make race-falls`). In both, RESET_N rises below 1.56 V and is asserted again by the comparator.
+only after its response time, so a second input stage on the core's branch nodes, biased only while
+RESET_N is low, presets the deglitch filter while the rail is below a level about 15 mV under the
+rising trip. Its inputs are low-pass filtered and its b input is led from the rail, so it sees the
+rail's own level at every frequency. Regulator ripple on a rail that stays above 1.71 V therefore
+never reads as a dip, and a fast fall is seen as it arrives. The release time is set by a resistor
+reference and a strong-inversion mirror, and spreads by a few percent over mismatch. During reset
+the monitor draws 20 to 28 uA (datasheet), and after the release the detector and the timer's
+reference draw no current, so dips are left to the comparator and the deglitch filter as before.
+A dip that starts a few tens of nanoseconds before the end of the release time can still release
+RESET_N during the fall, which the comparator asserts again within its response time. These cases
+are recorded by `make race-edge` and `make race-falls`, and any that release below 1.56 V stand in
+`signoff/pending` with their figures.
 
 ## Ports
 
