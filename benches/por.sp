@@ -30,8 +30,9 @@ set num_threads=1
 save v(VDD) v(RESET_N)
 
 * place the static rising trip
-* The placing sweeps are quasi-static and run at reltol=1e-3 (recorded runs, "Bench cost").
-option reltol=1e-3
+* The placing sweeps are quasi-static and run at reltol=1e-3 (recorded runs, "Bench cost"), with
+* xmu=0.4 to damp the trapezoidal rule, which at this tolerance can ring a latch into a false edge.
+option reltol=1e-3 xmu=0.4
 tran 1u 360u 0 5u
 let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran low_level find v(RESET_N) at=55u
@@ -70,8 +71,8 @@ let hold_start = ramp_time + 1u
 let hold_mid = ramp_time + 2u
 let hold_end = ramp_time + 3u
 alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&top_v $&hold_end $&top_v ]
-* return to the project's tolerance for the power-up
-option reltol=1e-4
+* return to the project's tolerance and the plain trapezoidal rule for the power-up
+option reltol=1e-4 xmu=0.5
 
 * Bound the step only as the slow ramps require, at a 2000th of the ramp and 0.2 us at least. The
 * step control alone resolves the fast ramps and, past the ramp, the release.

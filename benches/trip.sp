@@ -5,7 +5,9 @@ BOORA trip points from slow supply crossings
 
 * The sweeps are quasi-static, so they run at reltol=1e-3, which reads their figures within a
 * fraction of a millivolt of reltol=1e-4 in under half the time (recorded runs, "Bench cost").
-.options reltol=1e-3
+* xmu=0.4 damps the trapezoidal rule, which at this tolerance can ring a settled latch into a
+* false edge (failures, "Numerical bump with a loose tolerance").
+.options reltol=1e-3 xmu=0.4
 
 .param rate = 0.05
 .csparam crossing_rate = {rate}

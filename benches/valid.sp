@@ -4,8 +4,9 @@ BOORA hold release against the lowest valid supply
 .include benches/testbench.spice
 
 * The sweeps are quasi-static, so they run at reltol=1e-3, which reads the hold margins within 5 mV
-* of reltol=1e-4 in about half the time (recorded runs, "Bench cost").
-.options reltol=1e-3
+* of reltol=1e-4 in about half the time (recorded runs, "Bench cost"). xmu=0.4 damps the
+* trapezoidal rule, which at this tolerance can ring a settled latch into a false edge.
+.options reltol=1e-3 xmu=0.4
 
 * sweep rate in mV/us, levels, largest step in mV of supply
 * At 1 mV/us and 5 mV steps the margins read within 5 mV of a 0.25 mV/us sweep with 2 mV steps,

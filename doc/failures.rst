@@ -304,3 +304,16 @@ deck at reltol=1e-5, 1e-4 and 3e-4, or at 1e-3 with a 5 ns step bound, gave 1 to
 reltol=3e-4 moved a response figure by up to 0.48 us. The step, recovery, race, ripple and release
 benches therefore stay at the project's reltol=1e-4, and only the quasi-static sweeps of the trip,
 valid and trim benches and the placing sweeps of the power-on bench run at 1e-3.
+
+At 1e-3 those sweeps met the same trouble once the detector was in. In the clean-clone run of commit
+ef95001 the trim search at fast_hot failed on code -6 at 0 C: after the slow fall RESET_N and ok rang
+by about 10 mV from one 2 us step to the next, and 2.7 us after the fall RESET_N rose to the rail for
+5 us. The trapezoidal rule, which does not damp, let the latch's ringing grow. The same deck read one
+clean fall at reltol=3e-4, with Gear integration, and with xmu=0.45 or 0.4, which damps the trapezoidal
+rule at no cost in time. The quasi-static sweeps run with xmu=0.4, which moved the trip bench's
+figures at tt and fs_hot by at most 0.4 mV.
+
+The same run failed the trip bench in one mismatch sample at fs_hot, 27 C: its first pass fell 28 mV
+above the trip. While RESET_N was high, the detector's threshold node det_high was left floating once
+its load was held off, and the run was numerically ill-conditioned there. An nfet now holds det_high
+low once released, and the sample reads within 1.5 mV at reltol=1e-3 and 1e-4.

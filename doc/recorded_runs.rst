@@ -285,6 +285,39 @@ against the same benches with ``reset``:
      - 18 s
      - none in the printed digits
 
+The detector and the resistor-set timer of commit ef95001 made every run of the circuit slower (the
+recovery bench's runs by about 15%), and the ripple, release and por_hold_fast_mismatch rows added
+240 runs. The quasi-static sweeps and the windows around their crossings paid for them:
+
+- The slow passes of the trip, valid and trim benches and the placing passes of por run at
+  reltol=1e-3. The sign-off run of the circuit of b94829e at 1e-3 put every trip within 0.3 mV of
+  the run at the project's 1e-4, the hysteresis within 0.5 mV, the hold margins within 5 mV (sigma
+  1.5 to 1.7 mV) and the trimmed errors within 0.12 mV. The same whole run failed
+  step_held_low_edges on a numerical bump (failures, "Numerical bump with a loose tolerance"), so the
+  step, recovery, race, ripple and release benches stay at 1e-4.
+- Every crossing of the sign-off run of the new circuit lay much nearer its placing pass than the
+  windows allowed. The trip bench's slow fall lay 1.8 mV below to 3.6 mV above the placed trip, and
+  its window is now 12 mV above to 6 mV below it instead of 25 and 10. Its slow rise runs from 5 to
+  60 mV above the falling trip just measured instead of from 10 mV below it to 60 mV above, and
+  fails with a message on a hysteresis under 10 mV. The por bench's static trip lay 0.9 mV below to
+  9.4 mV above its placing pass, and its window is 18 mV below to 4 mV above instead of 25 and 10.
+  The trim search's slow fall lay 0.3 mV above to 2.3 mV below its fast pass, and its window is
+  10 mV above to 6 mV below instead of 25 and 10.
+- The power-up ramp of por is bounded at a two-thousandth of the ramp and 0.2 us at least instead of
+  50 ns, and the recovery bench's step is bounded at 0.5 us instead of 0.2 us, as in the step bench.
+- The model bench sweeps the comparator in 10, 1 and 0.1 mV steps instead of 2 and 0.1 mV, and sets
+  the divider's load with ``alter`` on each source instead of a parameter and a ``reset``.
+
+At tt, with ``signoff sim`` on the new circuit: the trip bench's falling trips moved by at most
+0.06 mV, its rising trips by 0.22 mV and its hysteresis by 0.32 mV; the por bench's release margins
+by 0.2 mV and its other figures not in their printed digits; the recovery bench's figures not at
+all; model_trip from 1.035 to 1.039 mV (tt) and from 0.908 to 0.891 mV (slow_cold). The benches' runs
+took, in minutes of one core under the full load of the 8-core machine, on the sign-off run of the
+circuit of b94829e before and of the new circuit after: trip 30.0 and 19.8, por 20.5 (390 runs) and
+17.9 (450), valid 13.8 and 10.4, recovery 11.5 and 11.1, trim 11.5 and 6.7, trim_part 9.9 and 7.3,
+model 6.9 and 4.3, step 5.3 and 6.1, race 3.7 and 4.1, and the new ripple and release benches 5.3 and
+1.2.
+
 Release race
 ------------
 
@@ -314,20 +347,32 @@ below 1.56 V before the dip asserted it again:
    * - Corner
      - Commit f1cda24, 0.2 pF memory
      - Commit c5e081d, 1 pF memory
+     - Commit ef95001, level detector
    * - slow_cold, -40 C
      - 0 of 223, lowest 1.5624 V
      - 1 of 223, lowest 1.5222 V at 7700 ns
+     - 0 of 223, lowest 1.6065 V
    * - slow_cold, 105 C
      - 1 of 223, lowest 1.5087 V at 7030 ns
      - 0 of 223, lowest 1.5738 V
+     - 3 of 223, lowest 1.4999 V at 6338 ns
    * - sf_cold, -40 C
      - 0 of 223, lowest 1.5884 V
      - 0 of 223, lowest 1.5751 V
+     - 1 of 223, lowest 1.5421 V at 5998 ns
    * - sf_cold, 105 C
      - 2 of 223, lowest 1.5393 V at 6434 ns
      - 0 of 223, lowest 1.5662 V
+     - 5 of 223, lowest 1.4999 V at 5938 ns
 
-RESET_N ended high in every run. The remaining miss stands in ``signoff/pending``.
+RESET_N ended high in every run. The third column is the third attempt. The level detector that
+replaced the peak memory (design review, R22) sees a fall only once the rail is about 15 mV below
+the rising trip and decides 20 to 40 ns later, while a 100 ns fall from 1.71 V passes 1.56 V about
+24 ns after that level. A dip that starts 6 to 10 ns before the end of the release time at 105 C,
+or 2 ns before it at sf_cold and -40 C, therefore still releases RESET_N during the fall. A faster
+threshold would have to sit nearer 1.71 V, where ripple on a rail inside the operating range reaches,
+and the peak memory that caught these dips held RESET_N low for good on such rails. The misses stand in
+``signoff/pending`` as out of reach, with the second attempt's 1 of 892 as the best figure.
 
 Dips on slower falls during the release time
 --------------------------------------------
@@ -339,8 +384,66 @@ below 1.56 V (1.514 V at fs_hot, 105 C and 1.534 V at tt, 105 C) and two 3 us fa
 1.546 V at tt, -40 C), because that detector ignores falls slower than about 1 V/us and the release
 time ended before the comparator had responded. With the 1 pF memory of commit c5e081d every 0.3 and
 1 us fall was met (lowest release 1.640 V, during the fall and before the dip), and one 3 us fall
-released at 1.554 V (sf_cold, -40 C, dip 5 us after 1.70 V). RESET_N ended high in every run. The
-remaining miss stands in ``signoff/pending``.
+released at 1.554 V (sf_cold, -40 C, dip 5 us after 1.70 V). With the level detector of commit
+ef95001 (the third attempt) no run released below 1.56 V: the lowest release was 1.610 V (slow_cold,
+105 C, a 3 us fall 5 us after 1.70 V), during the fall and before the dip, and RESET_N ended high in
+every run. The open item is closed.
+
+Rippling rail
+-------------
+
+The ripple bench powers the rail up in 20 us from 0 V to a rail of 1.71 V to 1.71 V + pp, with the
+ripple present from the start, and runs for 80 us. The rows ask for exactly one release within 15 us
+of the rail first passing 1.70 V and no fall after it. The same bench and rows were run once on the
+circuit of b94829e (the peak-memory detector), in a scratch copy with ``signoff sim``, and are part
+of every sign-off run since:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Circuit of b94829e
+     - Commit ef95001 (sign-off run in .ci/run)
+   * - 100 and 200 mV at 0.3, 1 and 3 MHz, five corners, -40 and 105 C (60 runs)
+     - 27 never released in 80 us (26 of the 30 with 200 mV, and slow_cold at -40 C with 100 mV at
+       1 MHz); the slowest of the others 13.15 us
+     - all released once, slowest 7.02 us (slow_cold, -40 C, 200 mV at 3 MHz)
+   * - 100 mV at 1 MHz, 30 mismatch samples at slow_cold and sf_cold (60 runs)
+     - 28 never released, 4 released after 15.6 to 38.6 us
+     - all released once, 5.44 to 7.11 us
+
+Release time over mismatch
+--------------------------
+
+The release bench holds the rail at 1.5 V, steps it in 100 ns to the corner supply at 50 us and
+measures the release from the start of the step, with 30 mismatch samples. On the circuit of
+b94829e (scratch copy, ``signoff sim``) and in the sign-off run of commit ef95001:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Circuit of b94829e
+     - Commit ef95001
+   * - slow_cold
+     - 6.10 to 12.25 us, mean 8.42 us, sigma 18.0%
+     - 7.21 to 7.90 us, mean 7.58 us, sigma 2.1%
+   * - fs_hot
+     - 3.11 to 5.30 us, mean 4.00 us, sigma 13.3%
+     - 3.71 to 4.28 us, mean 4.00 us, sigma 3.6%
+
+The row ``release_spread`` holds sigma over mean at 5% or less at both corners.
+
+Release after a long idle
+-------------------------
+
+``make idle`` runs the recovery bench with a 10 us dip to 1.5 V that starts 60 us or 1 ms after
+power-up, at every corner at -40 and 105 C, with a return to the corner supply and to 1.55 and
+1.615 V. On commit ef95001 the release after 1 ms came 0.38 us sooner to 0.35 us later than after
+60 us (fast_hot, -40 C, 2.91 against 3.29 us; fs_hot, 105 C, 3.78 against 3.71 us), every run
+released exactly once after a return to the corner supply and never after a return into the band,
+and RESET_N ended at the level the return called for. The detector holds no memory of the rail, so
+nothing stale is left after a long idle.
 
 CI time
 -------

@@ -57,6 +57,7 @@ xdz det_out bad VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * The common source runs at the mirror's current density, so it switches where det_out equals det_mir.
 xdc det_high det_out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=6 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ a fifth of xmo at a fifth of its current
 xdl det_high det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xdb
+xdh det_high released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds det_high low once released, where xdl is off
 xsp steady det_high VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsn steady det_high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
