@@ -40,16 +40,22 @@ let half = v(RESET_N) - 0.5 * v(VDD)
 meas tran t_placed when half=0 fall=1 td=100u
 meas tran placed_v find v(VDD) at=t_placed
 
-* falling run: from 12 mV above the placed trip down 18 mV at {rate} mV/us
-* The slow crossing lay 1.8 mV below to 3.6 mV above the placed trip in every run of the sign-off.
+* falling run: from 12 mV above the placed trip down 18 mV at {rate} mV/us, then 100 mV more at
+* 1 mV/us
+* The slow crossing lay 1.8 mV below to 3.6 mV above the placed trip in every run of the sign-off. A
+* monitor that chatters, such as a planted fault, can fall only later, and the fast tail still gives
+* it a reading, with its lag, rather than no figure.
 let fall_top = placed_v + 0.012
 let fall_bottom = fall_top - 0.018
 let fall_end = 110u + 0.018 / crossing_rate * 1e-3
-let flat_1 = fall_end + 1u
-let flat_2 = fall_end + 2u
-let tstop = fall_end + 5u
+let tail_bottom = fall_bottom - 0.1
+let tail_end = fall_end + 100u
+let flat_1 = tail_end + 1u
+let flat_2 = tail_end + 2u
+let tstop = tail_end + 5u
 set fall_top = "$&fall_top"
-alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u $&fall_top $&fall_end $&fall_bottom $&flat_1 $&fall_bottom $&flat_2 $&fall_bottom ]
+set fall_bottom = "$&fall_bottom"
+alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u $&fall_top $&fall_end $&fall_bottom $&tail_end $&tail_bottom $&flat_1 $&tail_bottom $&flat_2 $&tail_bottom ]
 tran 1u $&tstop 0 5u
 
 * falling crossing of half the supply, settled after the approach
@@ -61,7 +67,7 @@ if approach_level < 1.5
 end
 let below = (half lt 0) * (time gt 110u)
 if vecmax(below) = 0
-  echo "trip: RESET_N did not fall on the slow ramp"
+  echo "trip: RESET_N did not fall within 100 mV below the slow ramp"
   quit 1
 end
 meas tran t_fall when half=0 fall=1 td=110u
@@ -69,6 +75,9 @@ meas tran fall_v find v(VDD) at=t_fall
 if fall_v > $fall_top - 0.005
   echo "trip: RESET_N fell within 5 mV of the start of the slow ramp, at $&fall_v V"
   quit 1
+end
+if fall_v < $fall_bottom
+  echo "trip: RESET_N fell only below the slow ramp, at $&fall_v V, read at 1 mV/us"
 end
 
 * rising run: a dip to 1.42 V, a fast approach to 5 mV above the falling trip just measured, then
