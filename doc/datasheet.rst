@@ -2,14 +2,19 @@ BOORA datasheet
 ===============
 
 BOORA is a brown-out and power-on reset monitor for a 1.8 V core rail on SKY130. It holds RESET_N
-low while the rail is below a falling trip of 1.60 V and releases it about 29 mV higher, exactly once,
-after every power-up and every dip that the benches try. The trip is set by a bandgap comparator that senses the divided
-rail directly: two res_high_po branches feed grounded-base pnp_05v5 transistors in a 1:12 ratio,
-so the branch nodes cross where the divided rail equals VBE plus the resistor-scaled dVBE. An
-nfet_01v8_lvt pair resolves the crossing, a 4-bit trim moves the trip in 8 mV steps, and a segment of
-the divider that is switched in while the rail reads low sets the hysteresis. A MOS-threshold hold
-keeps RESET_N low from 0.8 V until the comparator is valid, and an RC deglitch with a release timer
-and a Schmitt trigger drives the output.
+low while the rail is below a falling trip of 1.60 V and releases it about 29 mV higher, exactly
+once, after every power-up and every dip of the sign-off benches. The trip is set by a bandgap
+comparator that senses the divided rail directly: two res_high_po branches feed grounded-base
+pnp_05v5 transistors in a 1:12 ratio, so the branch nodes cross where the divided rail equals VBE
+plus the resistor-scaled dVBE. An nfet_01v8_lvt pair resolves the crossing, a 4-bit trim moves the
+trip in 8 mV steps, and a segment of the divider that is switched in while the rail reads low sets
+the hysteresis. A MOS-threshold hold keeps RESET_N low from 0.8 V until the comparator is valid, and
+an RC deglitch with a release timer and a Schmitt trigger drives the output. While RESET_N is low, a
+dip detector on the comparator's branch nodes restarts the release time whenever the rail is below a
+level about 15 mV under the rising trip, so a dip during the release time is not let through, and
+ripple on a rail that stays inside the operating range is not taken for a dip. A dip that starts
+within about 12 ns of the end of the release time can still release RESET_N during its fall, and the
+comparator then asserts it again (recorded runs, "Dips at the end of the release time").
 
 Ports
 -----
@@ -76,8 +81,8 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit c5e081d (build/signoff/boora, values.csv and table.md), unless the Source column names another
-bench of the same run. The core is simulated as its drawn layout extracted with its capacitance, and
+commit ad3b369 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+bench of the same run or a record. The core is simulated as its drawn layout extracted with its capacitance, and
 the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads (shown as
 "extracted core"). Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
 sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with them) and over -40, 0,
@@ -125,7 +130,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted core
    * - Hysteresis
      - codes 0000, 1000 and 0111
-     - 24.6
+     - 24.4
      - 29.3
      - 33.6
      - mV
@@ -139,56 +144,56 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted core (trim bench)
    * - Trim range
      - code 1000 to code 0111 at 27 C
-     - 119.3
+     - 119.4
      - 119.8
-     - 120.4
+     - 120.3
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C
      - worst code, its drift over -40 to 105 C plus half a step
      -
      -
-     - 9.5
+     - 9.6
      - mV
      - extracted core (trim bench)
    * - Error after one trim at 27 C, mismatch samples
      - 10 samples a corner, each trimmed to its nearest code
      - 2.6
      -
-     - 10.1
+     - 10.2
      - mV
      - extracted core (trim_part bench)
    * - Reset delay
      - 100 ns step from 1.8 V to 1.5 V, to RESET_N below 0.2 V
-     - 0.65
-     - 0.82
-     - 1.09
+     - 0.61
+     - 0.74
+     - 0.95
      - us
      - extracted core
    * - Reset delay, deep steps
      - 100 ns step from 1.8 V to 0.8 to 1.45 V
      - 0.08
      -
-     - 0.95
+     - 0.85
      - us
      - extracted core
    * - Reset delay on slow falls
      - 1 and 3 us falls to 0.8, 1.0 and 1.2 V, from the rail passing 1.54 V
-     - 0.41
+     - 0.36
      -
-     - 0.86
+     - 0.82
      - us
      - extracted core
    * - RESET_N held low after a brown-out
      - every step and fall above, RESET_N below 0.2 V
-     - 57.9
+     - 58.0
      -
      -
      - us
      - extracted core (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 10.2
+     - 9.5
      -
      -
      - mV
@@ -207,23 +212,53 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      -
      - V
      - extracted core (race bench)
+   * - Release time
+     - 100 ns step from 1.5 V to the corner supply, to RESET_N rising; every corner, and 30 samples
+       at slow_cold and fs_hot
+     - 3.54
+     - 4.92
+     - 8.05
+     - us
+     - extracted core (release bench)
+   * - Release time, sigma over mean of mismatch
+     - 30 samples at slow_cold and at fs_hot
+     -
+     -
+     - 2.7
+     - %
+     - extracted core (release_spread)
+   * - Release on a rail with ripple, from the rail first passing 1.70 V
+     - 20 us power-up to a rail of 1.71 V to 1.71 V + pp, 100 and 200 mV at 0.3, 1 and 3 MHz;
+       and 100 mV at 1 MHz in 30 samples at slow_cold and sf_cold
+     - 1.57
+     -
+     - 7.11
+     - us
+     - extracted core (ripple bench)
+   * - Supply current during reset
+     - rail held at 1.5 V, RESET_N low, every corner; and 30 samples at slow_cold and fs_hot
+     - 20.3
+     - 25.0
+     - 27.7
+     - uA
+     - extracted core (release bench)
    * - RESET_N from 0.8 V to the rising trip
-     - 10 us and 1 ms ramps, every mismatch sample
+     - 10 us and 1 ms ramps, and 5 us ramps at fs_hot and slow_cold, every mismatch sample
      -
      -
-     - 1.2
+     - 1.3
      - mV
      - extracted core
    * - Hold above the lowest valid supply
      - falling and rising sweeps, every corner
-     - 185.1
+     - 185.4
      -
      -
      - mV
      - extracted core (valid bench)
    * - Hold above the lowest valid supply, mismatch
      - every sample at -40, 27 and 105 C
-     - 118.2
+     - 120.5
      -
      -
      - mV
@@ -237,7 +272,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - hold bench
    * - Lowest RESET_N during a 50 ns dip to 1.5 V
      - -40, 27 and 105 C
-     - 1.4999
+     - 1.500
      -
      -
      - V
@@ -245,22 +280,22 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
    * - Quiescent current
      - 1.8 V, tt, 27 C
      -
-     - 8.29
+     - 8.21
      -
      - uA
      - extracted core
    * - Quiescent current
      - every corner and -40, 27 and 105 C
-     - 6.66
+     - 6.62
      -
-     - 11.29
+     - 11.22
      - uA
      - extracted core (quiescent_corners)
    * - Model falling trip against the transistors
      - -40, 0, 27, 65 and 105 C at every corner
      -
      -
-     - 1.02
+     - 1.20
      - mV
      - model bench
 
@@ -269,7 +304,13 @@ every dip of the recovery bench, at every corner and temperature, and on the 10 
 every mismatch sample, and it never fell again and was high at the end of each run. It did not rise
 on a 3 us ramp that stopped at 1.5 V, nor after a dip that returned to 1.55 V or 1.615 V, and was low
 at the end of those runs. On a power-up with a 100 ns dip to 1.5 V during the release time it rose
-only above 1.70 V and ended high in all 180 runs. The hold asserts between 0.65 V (fs, 105 C) and
+only above 1.70 V and ended high in all 180 runs. On a rail of 1.71 V to 1.91 V with ripple of 0.3 to
+3 MHz it rose exactly once and never fell again, at every corner and in every mismatch sample run.
+The release time at tt, 27 C and the figures of the other corners without mismatch are those of
+``signoff sim signoff/boora.toml release --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
+on commit ad3b369: 4.92 us at tt, 7.60 us at slow_cold, 3.54 us at fast_hot, 7.04 us at sf_cold and
+4.06 us at fs_hot, with 25.0, 23.8, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
+timer's reference draw no current once RESET_N is high. The hold asserts between 0.65 V (fs, 105 C) and
 1.36 V (sf, -40 C) in the valid runs.
 
 Quiescent current at the corner supply, from the quiescent_corners row of the same run:
@@ -283,25 +324,25 @@ Quiescent current at the corner supply, from the quiescent_corners row of the sa
      - 27 C (uA)
      - 105 C (uA)
    * - tt, 1.8 V
-     - 8.09
-     - 8.29
-     - 8.43
+     - 8.02
+     - 8.21
+     - 8.36
    * - slow_cold (ss, 1.71 V)
-     - 6.66
-     - 6.86
-     - 6.99
+     - 6.62
+     - 6.81
+     - 6.94
    * - fast_hot (ff, 1.98 V)
-     - 10.72
-     - 10.90
-     - 11.10
+     - 10.59
+     - 10.78
+     - 10.99
    * - sf_cold (sf, 1.71 V)
-     - 6.70
-     - 6.89
-     - 7.01
+     - 6.63
+     - 6.82
+     - 6.94
    * - fs_hot (fs, 1.98 V)
-     - 10.70
-     - 10.91
-     - 11.29
+     - 10.61
+     - 10.83
+     - 11.22
 
 Trim
 ----
@@ -329,8 +370,8 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - -64.6
    * - 1001
      - -7
-     - 1.5425
-     - -57.5
+     - 1.5424
+     - -57.6
    * - 1010
      - -6
      - 1.5502
@@ -341,16 +382,16 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - -42.3
    * - 1100
      - -4
-     - 1.5666
-     - -33.4
+     - 1.5665
+     - -33.5
    * - 1101
      - -3
      - 1.5747
      - -25.3
    * - 1110
      - -2
-     - 1.5836
-     - -16.4
+     - 1.5835
+     - -16.5
    * - 1111
      - -1
      - 1.5922
@@ -361,8 +402,8 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - +0.0
    * - 0001
      - 1
-     - 1.6071
-     - +7.1
+     - 1.6070
+     - +7.0
    * - 0010
      - 2
      - 1.6147
@@ -377,16 +418,16 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - +30.6
    * - 0101
      - 5
-     - 1.6385
-     - +38.5
+     - 1.6384
+     - +38.4
    * - 0110
      - 6
      - 1.6469
      - +46.9
    * - 0111
      - 7
-     - 1.6552
-     - +55.2
+     - 1.6551
+     - +55.1
 
 PNP pair
 --------
@@ -583,7 +624,7 @@ The plots are made by ``make plots`` (doc/plots.py) from the full run on commit 
 and the waveform bench (benches/wave.sp at tt). The sign-off tool labels a run with any schematic
 block "schematic", so the title of the first plot says so although its core is extracted. The
 plots predate the divider of commit f1cda24, whose trim bits also switch bottom segments, and the
-output block's drop detector, so they show the trim steps, hysteresis and drift of the former
+output block's dip detector and release timer, so they show the trim steps, hysteresis and drift of the former
 divider. The tables above are from the newer run.
 
 .. image:: trip_temperature.png
@@ -612,8 +653,8 @@ at the release could pull the trip above the rail and start a reset loop. Every 
 VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch half on.
 Leave TRIM at 0000 in an untrimmed part.
 
-The monitor draws 8.1 uA from VDD at 1.8 V (tt, 27 C, rail good). It needs no reference, bias or
-enable.
+The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 20 to 28 uA while it holds
+RESET_N low above about 1.5 V. It needs no reference, bias or enable.
 
 What was not verified
 ---------------------
@@ -624,7 +665,12 @@ What was not verified
   noise, and no noise analysis of the comparator was made.
 - Mismatch was run with 30 fixed-seed samples a corner on the trip, power-up and hold rows, and 10 on
   the trimmed error. No mismatch sample was run at the crossing corners of benches/crossings.toml, nor
-  with a trip trimmed near 1.54 V in the step response.
+  with a trip trimmed near 1.54 V in the step response. The crossing corners were last run before the
+  dip detector and the resistor-set release timer, and not since.
+- Ripple was run at 0.3, 1 and 3 MHz and 100 and 200 mV on a 1.71 V floor, and in mismatch only at
+  100 mV and 1 MHz at slow_cold and sf_cold. Ripple up to 10 MHz was run only in scratch decks, not kept.
+- A 100 ns dip that starts within about 12 ns of the end of the release time releases RESET_N below
+  1.56 V in 8 of 892 runs of ``make race-edge`` (recorded runs).
 - Supply ramps were run from 0 V to the corner supply in 1 us to 1 ms, and falls in 100 ns to 3 us.
   Slower or faster rails were run on the model only, and on the transistors at three rates.
 - The TRIM inputs were driven only at the rails, through 1 kohm.

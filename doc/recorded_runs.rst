@@ -312,11 +312,12 @@ At tt, with ``signoff sim`` on the new circuit: the trip bench's falling trips m
 0.06 mV, its rising trips by 0.22 mV and its hysteresis by 0.32 mV; the por bench's release margins
 by 0.2 mV and its other figures not in their printed digits; the recovery bench's figures not at
 all; model_trip from 1.035 to 1.039 mV (tt) and from 0.908 to 0.891 mV (slow_cold). The benches' runs
-took, in minutes of one core under the full load of the 8-core machine, on the sign-off run of the
-circuit of b94829e before and of the new circuit after: trip 30.0 and 19.8, por 20.5 (390 runs) and
-17.9 (450), valid 13.8 and 10.4, recovery 11.5 and 11.1, trim 11.5 and 6.7, trim_part 9.9 and 7.3,
-model 6.9 and 4.3, step 5.3 and 6.1, race 3.7 and 4.1, and the new ripple and release benches 5.3 and
-1.2.
+took, in minutes of one core under the full load of the 8-core machine, in a sign-off run of
+commit b94829e (``make signoff`` in a working copy) and in the clean-clone run of commit ad3b369: trip
+30.0 and 18.5, por 20.5 (390 runs) and 17.3 (450), valid 13.8 and 8.9, recovery 11.5 and 10.7, trim
+11.5 and 6.6, trim_part 9.9 and 6.9, model 6.9 and 4.2, step 5.3 and 6.1, race 3.7 and 4.0, and the new
+ripple and release benches 5.0 and 1.2. The run of commit b94829e took 138.9 CPU-minutes for
+``make signoff`` alone on this machine.
 
 Release race
 ------------
@@ -329,7 +330,8 @@ three dwells), fast_hot with the dip after 3 us (all dwells, both temperatures),
 the dip after 6 us (all dwells at 105 C, the 1.5 and 3 us dwells at -40 C). In every one the dip then
 asserted RESET_N again. With the drop detector, in the clean-clone runs of commits 225ece3 (0.2 pF
 detector memory) and c5e081d (1 pF), the lowest supply at any release was 1.7099 V (slow_cold,
-105 C) and RESET_N ended high in all 180 runs.
+105 C) and RESET_N ended high in all 180 runs. With the level detector, in the clean-clone run of
+commit ad3b369, it was 1.7099 V (slow_cold, 105 C) again, and RESET_N ended high in all 180 runs.
 
 Dips at the end of the release time
 -----------------------------------
@@ -347,29 +349,29 @@ below 1.56 V before the dip asserted it again:
    * - Corner
      - Commit f1cda24, 0.2 pF memory
      - Commit c5e081d, 1 pF memory
-     - Commit ef95001, level detector
+     - Commit ad3b369, level detector
    * - slow_cold, -40 C
      - 0 of 223, lowest 1.5624 V
      - 1 of 223, lowest 1.5222 V at 7700 ns
-     - 0 of 223, lowest 1.6065 V
+     - 0 of 223, lowest 1.6195 V
    * - slow_cold, 105 C
      - 1 of 223, lowest 1.5087 V at 7030 ns
      - 0 of 223, lowest 1.5738 V
-     - 3 of 223, lowest 1.4999 V at 6338 ns
+     - 2 of 223, lowest 1.5183 V at 6340 ns
    * - sf_cold, -40 C
      - 0 of 223, lowest 1.5884 V
      - 0 of 223, lowest 1.5751 V
-     - 1 of 223, lowest 1.5421 V at 5998 ns
+     - 0 of 223, lowest 1.5654 V
    * - sf_cold, 105 C
      - 2 of 223, lowest 1.5393 V at 6434 ns
      - 0 of 223, lowest 1.5662 V
-     - 5 of 223, lowest 1.4999 V at 5938 ns
+     - 6 of 223, lowest 1.4999 V at 5940 ns
 
 RESET_N ended high in every run. The third column is the third attempt. The level detector that
 replaced the peak memory (design review, R22) sees a fall only once the rail is about 15 mV below
 the rising trip and decides 20 to 40 ns later, while a 100 ns fall from 1.71 V passes 1.56 V about
-24 ns after that level. A dip that starts 6 to 10 ns before the end of the release time at 105 C,
-or 2 ns before it at sf_cold and -40 C, therefore still releases RESET_N during the fall. A faster
+24 ns after that level. A dip that starts 4 to 12 ns before the end of the release time at 105 C
+therefore still releases RESET_N during the fall, 8 of 892 runs in all. A faster
 threshold would have to sit nearer 1.71 V, where ripple on a rail inside the operating range reaches,
 and the peak memory that caught these dips held RESET_N low for good on such rails. The misses stand in
 ``signoff/pending`` as out of reach, with the second attempt's 1 of 892 as the best figure.
@@ -385,9 +387,9 @@ below 1.56 V (1.514 V at fs_hot, 105 C and 1.534 V at tt, 105 C) and two 3 us fa
 time ended before the comparator had responded. With the 1 pF memory of commit c5e081d every 0.3 and
 1 us fall was met (lowest release 1.640 V, during the fall and before the dip), and one 3 us fall
 released at 1.554 V (sf_cold, -40 C, dip 5 us after 1.70 V). With the level detector of commit
-ef95001 (the third attempt) no run released below 1.56 V: the lowest release was 1.610 V (slow_cold,
-105 C, a 3 us fall 5 us after 1.70 V), during the fall and before the dip, and RESET_N ended high in
-every run. The open item is closed.
+ad3b369 (the third attempt) no run released below 1.56 V: the lowest release was 1.578 V (tt, -40 C,
+a 1 us fall 4 us after 1.70 V), during the fall, and RESET_N ended high in every run. The open item
+is closed.
 
 Rippling rail
 -------------
@@ -403,34 +405,34 @@ of every sign-off run since:
 
    * - Case
      - Circuit of b94829e
-     - Commit ef95001 (sign-off run in .ci/run)
+     - Commit ad3b369 (sign-off run in .ci/run)
    * - 100 and 200 mV at 0.3, 1 and 3 MHz, five corners, -40 and 105 C (60 runs)
      - 27 never released in 80 us (26 of the 30 with 200 mV, and slow_cold at -40 C with 100 mV at
        1 MHz); the slowest of the others 13.15 us
-     - all released once, slowest 7.02 us (slow_cold, -40 C, 200 mV at 3 MHz)
+     - all released once, 1.57 to 7.02 us, slowest at slow_cold, -40 C, 200 mV at 3 MHz
    * - 100 mV at 1 MHz, 30 mismatch samples at slow_cold and sf_cold (60 runs)
      - 28 never released, 4 released after 15.6 to 38.6 us
-     - all released once, 5.44 to 7.11 us
+     - all released once, 5.53 to 7.11 us
 
 Release time over mismatch
 --------------------------
 
 The release bench holds the rail at 1.5 V, steps it in 100 ns to the corner supply at 50 us and
 measures the release from the start of the step, with 30 mismatch samples. On the circuit of
-b94829e (scratch copy, ``signoff sim``) and in the sign-off run of commit ef95001:
+b94829e (scratch copy, ``signoff sim``) and in the sign-off run of commit ad3b369 in ``.ci/run``:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Circuit of b94829e
-     - Commit ef95001
+     - Commit ad3b369
    * - slow_cold
      - 6.10 to 12.25 us, mean 8.42 us, sigma 18.0%
-     - 7.21 to 7.90 us, mean 7.58 us, sigma 2.1%
+     - 7.30 to 8.05 us, mean 7.58 us, sigma 2.2%
    * - fs_hot
      - 3.11 to 5.30 us, mean 4.00 us, sigma 13.3%
-     - 3.71 to 4.28 us, mean 4.00 us, sigma 3.6%
+     - 3.82 to 4.17 us, mean 4.00 us, sigma 2.7%
 
 The row ``release_spread`` holds sigma over mean at 5% or less at both corners.
 
@@ -439,8 +441,8 @@ Release after a long idle
 
 ``make idle`` runs the recovery bench with a 10 us dip to 1.5 V that starts 60 us or 1 ms after
 power-up, at every corner at -40 and 105 C, with a return to the corner supply and to 1.55 and
-1.615 V. On commit ef95001 the release after 1 ms came 0.38 us sooner to 0.35 us later than after
-60 us (fast_hot, -40 C, 2.91 against 3.29 us; fs_hot, 105 C, 3.78 against 3.71 us), every run
+1.615 V. On commit ad3b369 the release after 1 ms came 0.43 us sooner to 0.14 us later than after
+60 us (fast_hot, -40 C, 2.86 against 3.29 us; fs_hot, 105 C, 3.78 against 3.64 us), every run
 released exactly once after a return to the corner supply and never after a return into the band,
 and RESET_N ended at the level the return called for. The detector holds no memory of the rail, so
 nothing stale is left after a long idle.
@@ -450,7 +452,9 @@ CI time
 
 CI must stay within 120 CPU-minutes (user plus sys), so that a 2-core machine finishes it within
 120 minutes, and within 20 minutes on 8 cores. Each figure below is ``time .ci/run`` on a clean clone
-with an empty HOME on the 8-core machine.
+with an empty HOME on an 8-core machine. The rows from b94829e on ran on a machine of the same kind
+on which b94829e itself took 138.9 CPU-minutes for ``make signoff`` alone, about a fifth more than its
+record above, so the same work reads differently on different machines of the kind.
 
 .. list-table::
    :header-rows: 1
@@ -483,6 +487,26 @@ with an empty HOME on the 8-core machine.
        to those of c5e081d)
      - 15 min 53 s
      - 117.1 CPU-minutes (113.8 user, 3.3 sys)
+     - SIGNOFF PASS on both configurations
+   * - b94829e, ``make signoff`` in a working copy on the machine of the rows below (no venv
+       or pytest)
+     - 18 min 21 s
+     - 138.9 CPU-minutes (136.9 user, 2.0 sys)
+     - SIGNOFF PASS on both configurations
+   * - ef95001 (dip detector, resistor-set timer, the ripple, release and por_hold_fast_mismatch
+       rows, the cheaper benches)
+     - 13 min 57 s
+     - 104.9 CPU-minutes (102.9 user, 2.0 sys)
+     - SIGNOFF FAIL: trim at fast_hot and one trip sample at fs_hot (failures, "Numerical bump with
+       a loose tolerance")
+   * - edd0e92 (det_high held, xmu=0.4)
+     - 14 min 15 s
+     - 107.6 CPU-minutes (105.5 user, 2.1 sys)
+     - SIGNOFF FAIL: the planted fault hysteresis_from_ok gave no model_trip, because the faulted
+       monitor did not fall within the trip bench's new slow window
+   * - ad3b369 (a fast tail below the trip bench's slow fall)
+     - 14 min 12 s
+     - 107.3 CPU-minutes (105.3 user, 2.0 sys)
      - SIGNOFF PASS on both configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of

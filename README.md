@@ -53,10 +53,10 @@ never reads as a dip, and a fast fall is seen as it arrives. The release time is
 reference and a strong-inversion mirror, and spreads by a few percent over mismatch. During reset
 the monitor draws 20 to 28 uA (datasheet), and after the release the detector and the timer's
 reference draw no current, so dips are left to the comparator and the deglitch filter as before.
-A dip that starts a few tens of nanoseconds before the end of the release time can still release
+A 100 ns dip that starts within about 12 ns of the end of the release time can still release
 RESET_N during the fall, which the comparator asserts again within its response time. These cases
-are recorded by `make race-edge` and `make race-falls`, and any that release below 1.56 V stand in
-`signoff/pending` with their figures.
+are recorded by `make race-edge` and `make race-falls` (8 of 892 and 0 of 180 runs below 1.56 V), and
+the misses stand in `signoff/pending` with their figures.
 
 ## Ports
 
@@ -79,7 +79,8 @@ short klayout.db script, and `make layout` writes build/layout/boora_core.gds. T
 pnp_05v5_W3p40L3p40 cells form a 5 x 5 array with Q1 in the centre, the twelve Q12 units around it and
 dummies on the rim. The 52 resistor units are interleaved with R2 in the middle and a dummy at each end,
 the pair is placed as dummy, A, B, B, A, dummy, followed by the tail, its dummy and the o1 clamp, and
-substrate and n-well rings guard each group. The core measures 112 x 138 um. `signoff/boora_core.toml`
+substrate and n-well rings guard each group. The branch nodes a and b are ports on metal 3, for the
+dip detector. The core measures 112 x 138 um. `signoff/boora_core.toml`
 checks it with DRC (KLayout and Magic), LVS (netgen) and the falling trip of the monitor with the
 extracted core, and every row of `signoff/boora.toml` simulates the extracted core.
 
@@ -91,61 +92,65 @@ not drawn yet.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-in `.ci/run` on a clean clone of commit c5e081d with an empty HOME, which ended SIGNOFF PASS. The core
+in `.ci/run` on a clean clone of commit ad3b369 with an empty HOME, which ended SIGNOFF PASS. The core
 is simulated as its drawn layout, extracted by Magic with its capacitance, and the divider, bias,
 stage 2, hold and output blocks as schematics with estimated wire loads, which signoff reports as "on
 the schematic". The Where column names the corner, temperature and other conditions of the worst
 case. The model row compares the Verilog-A model, fitted from the blocks, with the transistors. The
 stretch row of the trimmed window is met. Both planted circuit faults were caught in the same run.
-`signoff/pending` holds two open items, dips during the release time that still release RESET_N
-below the trip (see Release).
+`signoff/pending` holds one open item of the project's own, a dip that arrives within a few
+nanoseconds of the end of the release time (see Release), which no row of the sign-off judges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.5921 | V | fast_hot temp=-40 | 1.5921 | 1.6036 | met on the schematic |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.6323 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5685 | 1.6323 | met on the schematic |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.536 | mV | sf_cold | 9.1242 | 9.536 | met on the schematic |
-| Trimmed window of +/-10 mV | at most 10 | 9.536 | mV | sf_cold | 9.1242 | 9.536 | met on the schematic (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.602 | mV | tt temp=-40 trim=8 | 24.602 | 33.595 | met on the schematic |
+| Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.5922 | V | fast_hot temp=-40 | 1.5922 | 1.6035 | met on the schematic |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.6323 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5684 | 1.6323 | met on the schematic |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.5683 | mV | sf_cold | 9.0378 | 9.5683 | met on the schematic |
+| Trimmed window of +/-10 mV | at most 10 | 9.5683 | mV | sf_cold | 9.0378 | 9.5683 | met on the schematic (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.362 | mV | fs_hot temp=-40 trim=8 | 24.362 | 33.625 | met on the schematic |
 | Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6336 | V | slow_cold temp=65 | 1.6191 | 1.6336 | met on the schematic |
-| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6627 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5948 | 1.6627 | met on the schematic |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00055914 | V | sf_cold ramp=1m temp=27 | 1.3105e-07 | 0.00055914 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.0011543 | V | sf_cold ramp=10u sample 16 | 3.7336e-08 | 0.0011543 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0852 | us | slow_cold temp=-40 | 0.64907 | 1.0852 | met on the schematic |
-| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.5 | V | fast_hot temp=105 | 1.5 | 1.5 | met on the schematic (stretch) |
-| Quiescent current at 1.8 V, typical | at most 10 | 8.2873 | uA | tt | 8.2873 | 8.2873 | met on the schematic |
+| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6626 | V | slow_cold temp=27, 3sigma of 30 samples | 1.596 | 1.6626 | met on the schematic |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.0010938 | V | tt ramp=10u temp=-40 | 1.3127e-07 | 0.0010938 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.001284 | V | sf_cold ramp=10u sample 2 | 5.8763e-08 | 0.001284 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 0.95428 | us | slow_cold temp=-40 | 0.60558 | 0.95428 | met on the schematic |
+| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.5 | V | sf_cold temp=-40 | 1.5 | 1.5 | met on the schematic (stretch) |
+| Quiescent current at 1.8 V, typical | at most 10 | 8.2144 | uA | tt | 8.2144 | 8.2144 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| Model falling trip against the transistors | at most 5 | 1.018 | mV | sf_cold | 0.755 | 1.018 | met on the schematic |
+| Model falling trip against the transistors | at most 5 | 1.201 | mV | sf_cold | 0.915 | 1.201 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met on the schematic |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp | at most 0 | 0 |  | tt ramp=1u temp=-40 | 0 | 0 | met on the schematic |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp, in every mismatch sample | at most 0 | 0 |  | tt ramp=10u sample 1 | 0 | 0 | met on the schematic |
-| RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | slow_cold ramp=1u temp=27 | 1.71 | 1.98 | met on the schematic |
-| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 3 | 1.71 | 1.98 | met on the schematic |
-| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.5845e-05 | V | fast_hot ramp=1u temp=27 | 3.8963e-06 | 3.5845e-05 | met on the schematic |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 10.165 | mV | fast_hot ramp=1m temp=27 | 10.165 | 360.69 | met on the schematic |
+| RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | slow_cold ramp=3u temp=105 | 1.71 | 1.98 | met on the schematic |
+| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 5 | 1.71 | 1.98 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 3.6276e-05 | V | fs_hot ramp=1u temp=105 | 3.6278e-06 | 3.6276e-05 | met on the schematic |
+| Highest RESET_N from 0.8 V to the rising trip on a 5 us power-up ramp, in every mismatch sample | at most 0.2 | 0.0011339 | V | slow_cold ramp=5u sample 2 | 4.5863e-06 | 0.0011339 | met on the schematic |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 9.502 | mV | fast_hot ramp=1m temp=27 | 9.502 | 360.86 | met on the schematic |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met on the schematic |
-| RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.8625e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.131e-10 | 5.8625e-09 | met on the schematic |
-| Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 185.09 | mV | sf_cold temp=105 | 185.09 | 317.72 | met on the schematic |
-| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 118.17 | mV | sf_cold temp=105 sample 14 | 118.17 | 581.7 | met on the schematic |
+| RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.8626e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.1311e-10 | 5.8626e-09 | met on the schematic |
+| Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 185.39 | mV | sf_cold temp=105 | 185.39 | 319.4 | met on the schematic |
+| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 120.47 | mV | sf_cold temp=105 sample 14 | 120.47 | 582.07 | met on the schematic |
 | Hold block alone asserted within 1.5 us of the rail passing V_hold, on 0.1 to 3 us falls to 0.1 and 0.4 V below it | at most 1.5 | 0.61034 | us | slow_cold depth=0.1 edge=3u temp=27 | 0 | 0.61034 | met on the schematic |
-| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 58.915 | us | slow_cold temp=-40 | 58.915 | 59.351 | met on the schematic |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.94512 | us | slow_cold low=1.45 temp=-40 | 0.07743 | 0.94512 | met on the schematic |
-| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 59.055 | us | slow_cold low=1.45 temp=-40 | 59.055 | 59.923 | met on the schematic |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.86122 | us | slow_cold edge=3u low=0.8 temp=-40 | 0.40763 | 0.86122 | met on the schematic |
-| RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.898 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.898 | 59.252 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 59.046 | us | slow_cold temp=-40 | 59.046 | 59.394 | met on the schematic |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 0.84724 | us | slow_cold low=1.45 temp=-40 | 0.0776 | 0.84724 | met on the schematic |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 59.153 | us | slow_cold low=1.45 temp=-40 | 59.153 | 59.922 | met on the schematic |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 0.82357 | us | slow_cold edge=1u low=1.0 temp=27 | 0.35935 | 0.82357 | met on the schematic |
+| RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.995 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.995 | 59.283 | met on the schematic |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
 | RESET_N falls exactly once from the start of a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | slow_cold dwell=10u low=0.8 temp=-40 | 1.71 | 1.98 | met on the schematic |
-| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.2 temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | slow_cold dwell=0.3u low=1.0 temp=-40 | 1.71 | 1.98 | met on the schematic |
+| Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=0.8 temp=27 | 1.7099 | 1.98 | met on the schematic |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met on the schematic |
 | RESET_N falls exactly once on a dip that returns to 1.55 V or 1.615 V | at least 1, at most 1 | 1 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met on the schematic |
-| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 4.4425e-06 | V | slow_cold back=1.615 dwell=0.3u low=1.2 temp=27 | -2.9433e-06 | 4.4425e-06 | met on the schematic |
-| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=2u dwell=3u temp=105 | 1.7099 | 1.9799 | met on the schematic |
-| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | slow_cold after=3u dwell=0.5u temp=-40 | 1.71 | 1.98 | met on the schematic |
-| Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.291 | uA | fs_hot temp=105 | 6.6623 | 11.291 | met on the schematic |
-| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 10.109 | mV | tt sample 1 | 2.5795 | 10.109 | met on the schematic |
+| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 9.2457e-06 | V | slow_cold back=1.615 dwell=0.3u low=1.2 temp=27 | -1.0275e-05 | 9.2457e-06 | met on the schematic |
+| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=4u dwell=0.5u temp=105 | 1.7099 | 1.9799 | met on the schematic |
+| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | sf_cold after=1u dwell=3u temp=105 | 1.71 | 1.98 | met on the schematic |
+| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, on a 20 us power-up to a rail of 1.71 V to 1.71 V + pp with pp of ripple at 0.3 to 3 MHz | at most 15 | 7.0151 | us | slow_cold freq=3meg pp=0.2 temp=-40 | 1.5731 | 7.0151 | met on the schematic |
+| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, with 100 mV of 1 MHz ripple, in every mismatch sample | at most 15 | 7.1086 | us | slow_cold freq=1meg pp=0.1 sample 22 | 5.532 | 7.1086 | met on the schematic |
+| Release time after a step from 1.5 V to the corner supply, sigma over mean of the mismatch samples | at most 0.05 | 0.027077 |  | fs_hot, sigma/mean of 30 samples | 0.021829 | 0.027077 | met on the schematic |
+| Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.222 | uA | fs_hot temp=105 | 6.6174 | 11.222 | met on the schematic |
+| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 10.198 | mV | tt sample 1 | 2.5854 | 10.198 | met on the schematic |
 | Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11.9, at most 12.95 | 12.474 |  | fast_hot | 12.419 | 12.474 | met on the schematic |
 
 `signoff run signoff/boora_core.toml` in the same run passes DRC, LVS and the falling trip of the
@@ -153,7 +158,7 @@ monitor with the extracted core at three corners and -40, 27 and 105 C, and ends
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.5921 | V | fast_hot temp=-40 | 1.5921 | 1.6036 | met |
+| Falling trip, untrimmed, on the monitor with its drawn and extracted core | at least 1.54, at most 1.66 | 1.5921 | V | fast_hot temp=-40 | 1.5921 | 1.6035 | met |
 
 ## Using it
 
@@ -161,8 +166,9 @@ You need ngspice 45, OpenVAF (for the Verilog-A model), the sky130A PDK under `$
 with numpy, scipy, pytest and the klayout package (matplotlib for the plots), Magic and netgen (for
 the core's DRC, LVS and extraction), and the `signoff` tool,
 which runs every bench over the corners and mismatch samples and judges each figure against the locked
-limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
-`signoff/pending`, a clean run ends `SIGNOFF OPEN`.
+limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While items that the sign-off
+judges stand in `signoff/pending`, a clean run ends `SIGNOFF OPEN`. Items of the project's own, such
+as the release race of the Release section, are printed by `make test` and judged by no row.
 
 Simulate the whole monitor at the typical corner (power-up, brown-outs, recovery and power-down):
 
@@ -173,12 +179,13 @@ in `signoff/`, then the open items):
 
     make test
 
-`make test` took 15 min 3 s on 8 cores and 111 CPU-minutes in the run above, most of it in the mismatch samples of
-the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
+`.ci/run` took 14 min 12 s on 8 cores and 107 CPU-minutes (user plus sys) in the run above, most of it in
+the mismatch samples of the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
 narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make race-edge` sweeps the
 arrival of a dip across the end of the release time in 2 ns steps, `make race-falls` runs dips
-during the release time on 0.3, 1 and 3 us falls, `make step-worst` runs the step
+during the release time on 0.3, 1 and 3 us falls, `make idle` runs a dip that comes 1 ms after
+power-up against one after 60 us, `make step-worst` runs the step
 bench on a part trimmed to a 1.54 V trip at slow_cold, and `make crossings` runs the benches at the
 crossings of process, supply, temperature and passives that lie beyond the locked corners
 (benches/crossings.toml). `make ramp-rate` and `make yield` run the model over supply ramp rates and
