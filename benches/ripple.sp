@@ -10,7 +10,6 @@ BOORA release on a rail with ripple
 .param top = {bottom + 0.5 * pp}
 .csparam tstop = 80u
 .csparam tstep = {0.1 / freq}
-.csparam deadline = 15u
 
 * power-up from 0 V in {ramp} to a rail from {bottom} to {bottom} + {pp}, with the ripple present from
 * the start
