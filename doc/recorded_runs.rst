@@ -508,6 +508,11 @@ record above, so the same work reads differently on different machines of the ki
      - 14 min 12 s
      - 107.3 CPU-minutes (105.3 user, 2.0 sys)
      - SIGNOFF PASS on both configurations
+   * - 1ae2f2f (documents and an unused bench parameter only since ad3b369; all 4864 figures
+       equal to those of ad3b369)
+     - 14 min 27 s
+     - 108.8 CPU-minutes (106.7 user, 2.1 sys)
+     - SIGNOFF PASS on both configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of
 the machine: trip 24.9 (550 runs), por 17.3 (390), model 12.2 (5), valid 10.0 (465), recovery 9.5
