@@ -20,9 +20,13 @@ build/model/boora.osdi: model/boora.va
 	mkdir -p build/model
 	openvaf model/boora.va -o $@
 
-# drawn core
+# every drawn block
+BLOCKS := boora_core boora_divider boora_bias boora_stage2 boora_hold boora_output
+
 layout:
-	python3 layout/boora_core.py build/layout/boora_core.gds
+	@for block in $(BLOCKS); do \
+	  if [ -f layout/$$block.py ]; then python3 layout/$$block.py build/layout/$$block.gds || exit 1; fi; \
+	done
 
 # every configuration under signoff/, then the open items
 signoff: model layout
