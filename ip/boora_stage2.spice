@@ -26,10 +26,4 @@ xup2 uv released VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xun1 uv ok nand1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, matches the pfets
 xun2 nand1 released VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xun1
 
-* estimated wire loads
-Cw_cs cs VSS 5f
-Cw_csn csn VSS 2f
-Cw_ok ok VSS 5f
-Cw_uv uv VSS 10f
-
 .ends boora_stage2
