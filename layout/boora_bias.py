@@ -6,10 +6,10 @@ from draw import Drawing
 
 d = Drawing("boora_bias")
 
-# fold the string, 35 units of 0.35 x 70 um, from VDD at the first unit's foot to nbias
+# fold the string, 40 units of 0.35 x 69.2 um, from VDD at the first unit's foot to nbias
 Y0 = 4.0
-start, end, (left, right) = d.string(2.5, Y0, 0.35, 70.0, 35)
-ring_box = (left - 1.6, Y0 - 2.08 - 3.0, right + 12.0, Y0 + 70.0 + 2.08 + 1.4)
+start, end, (left, right) = d.string(2.5, Y0, 0.35, 69.2, 40)
+ring_box = (left - 1.6, Y0 - 2.08 - 3.0, right + 12.0, Y0 + 69.2 + 2.08 + 1.4)
 
 # place the diode beside the string
 (xs, xg, xd), (y_sd, y_gate) = d.mos(right + 4.0, Y0 + 20.0, 4.0, 4.0, "n", lvt=True)
@@ -18,7 +18,7 @@ ring_box = (left - 1.6, Y0 - 2.08 - 3.0, right + 12.0, Y0 + 70.0 + 2.08 + 1.4)
 x_bias = right + 9.5
 d.via1(end[0], end[1])
 d.rect("met2", end[0] - 0.16, end[1] - 0.2, x_bias + 0.25, end[1] + 0.2)
-d.riser(x_bias, end[1], y_sd + 0.4, "met2")
+d.riser(x_bias, min(end[1], y_sd + 0.4), max(end[1], y_gate), "met2")
 for x, y in ((xd, y_sd + 0.4), (xg, y_gate)):
     d.via1(x, y)
     d.rect("met2", x - 0.16, y - 0.2, x_bias + 0.25, y + 0.2)
