@@ -17,10 +17,12 @@ xni rail_low ok sink VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 p
 * moderate inversion. A resistor current hardly varies over mismatch, and the diode and the sink run in
 * strong inversion at 0.27 V of overdrive. The keeper holds rail_low down once the reference is off.
 xtsw timer_top released VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
-xrt1 timer_top timer1 VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ four 325 kohm units, about 1 uA at 1.8 V, tt
-xrt2 timer1 timer2 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-xrt3 timer2 timer3 VSS sky130_fd_pr__res_high_po w=0.35 l=350
-xrt4 timer3 timer_ref VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* Each unit is drawn as five folds of 69.2 um, which LVS joins in series. With 1.0 kohm of heads a fold
+* the unit is 349 kohm at tt, as the generic w=0.35 l=350 was in the models that are simulated.
+xrt1 timer_top timer1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346 $ four 349 kohm units, about 1 uA at 1.8 V, tt
+xrt2 timer1 timer2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346
+xrt3 timer2 timer3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346
+xrt4 timer3 timer_ref VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346
 xtd timer_ref timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 0.1, 40 um2 for 1% matching
 xsink1 sink timer_ref sink_mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series for L 40, 0.21 of the diode, 5 us at tt
 xsink2 sink_mid timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsink1
@@ -39,11 +41,13 @@ xdo det_bias released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 * Both inputs are low-passed with the same 0.26 us, and bd follows a rail step through xcf, so the
 * pair sees the rail's own level at every frequency, 1 to 1.4 times the DC slope. Ripple then counts
 * only as deep as it is, and a dip is seen as it arrives.
-xra a ad VSS sky130_fd_pr__res_high_po w=0.35 l=350
+* A capacitor with a supply on one side has the supply on its bottom plate (met3, the second terminal),
+* which carries the plate's capacitance to the substrate.
+xra a ad VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346 $ five folds of 69.2 um, as xrt1
 xca ad VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
-xrb b bd VSS sky130_fd_pr__res_high_po w=0.35 l=350 $ as xra
+xrb b bd VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346 $ as xra
 xcb bd VSS sky130_fd_pr__cap_mim_m3_1 w=18.14 l=18.14 $ with xcf, the same area as xca
-xcf VDD bd sky130_fd_pr__cap_mim_m3_1 w=8.43 l=8.43 $ sets the lead, 1.35 times the slope of a - b with VDD
+xcf bd VDD sky130_fd_pr__cap_mim_m3_1 w=8.43 l=8.43 $ sets the lead, 1.35 times the slope of a - b with VDD
 
 * compare ad with bd
 * xsa is narrower, so the detector reads a dip only when the rail is about 15 mV below the rising trip.
@@ -62,14 +66,15 @@ xsp steady det_high VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 xsn steady det_high VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * deglitch filter
-xrdg1 rail_low string1 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm a unit, 250 ns with the 0.52 pF
-xrdg2 string1 string2 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ four units fold into a short block
-xrdg3 string2 string3 VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ as xrdg2
-xrdg4 string3 filtered VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ as xrdg2
+* Each unit is drawn as two folds of 54.5 um, 110 kohm at tt as the generic w=0.35 l=110 was.
+xrdg1 rail_low string1 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=109 $ 110 kohm a unit, 250 ns with the 0.52 pF
+xrdg2 string1 string2 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=109 $ four units fold into a short block
+xrdg3 string2 string3 VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=109 $ as xrdg2
+xrdg4 string3 filtered VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=109 $ as xrdg2
 * The capacitance is split 0.4 to VDD and 0.6 to VSS. The falling threshold moves with about 0.46 of
 * the rail, so a fast fall lifts the filter node away from it instead of dragging it across, and
 * 0.4 of the rail still holds the node above both thresholds on a power-up below 0.8 V.
-xcdg VDD filtered sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
+xcdg filtered VDD sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
 xcdv filtered VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, 0.52 pF in all, small plates and a long string for the least area
 
 * preset the filter to rail low
@@ -102,28 +107,5 @@ xph pull_mid hold VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=
 xpr RESET_N bad pull_mid VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ raises 0.5 pF in about 10 ns at ss, L 0.35 for leakage
 xnr RESET_N bad VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges 0.5 pF in a few ns at ss, 1.71 V
 xnh RESET_N hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, 0.6 V on hold clears 0.5 pF at ss, -40 C
-
-* estimated wire loads
-Cw_hold_n hold_n VSS 2f
-Cw_rail_low rail_low VSS 1f
-Cw_sink sink VSS 1f
-Cw_timer_ref timer_ref VSS 2f
-Cw_det_ref det_ref VSS 1f
-Cw_det_bias det_bias VSS 3f
-Cw_det_tail det_tail VSS 3f
-Cw_ad ad VSS 3f
-Cw_bd bd VSS 3f
-Cw_det_mir det_mir VSS 2f
-Cw_det_out det_out VSS 2f
-Cw_det_high det_high VSS 1f
-Cw_steady steady VSS 1f
-Cw_drop_mid drop_mid VSS 1f
-Cw_filtered filtered VSS 3f
-Cw_ptap ptap VSS 1f
-Cw_ntap ntap VSS 1f
-Cw_released released VSS 3f
-Cw_bad bad VSS 3f
-Cw_pull_mid pull_mid VSS 1f
-Cw_reset RESET_N VSS 5f
 
 .ends boora_output

@@ -185,12 +185,14 @@ class Drawing:
     def capacitor(self, x, y, width, length):
         """Draw a MIM capacitor with its top plate (capm) from x, y; met3 is the bottom plate.
 
-        The top plate is tied to met4 through via3; return the met4 box and the met3 box."""
+        The top plate is tied to a met4 strip along its top edge through via3. Met4 over the whole
+        plate would add about 0.2 fF/um2 to the bottom plate in the extraction. Returns the strip's box
+        and the bottom plate's box."""
         self.rect("capm", x, y, x + width, y + length)
         self.rect("met3", x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
-        self.cuts("via3", x + 0.28, y + 0.28, x + width - 0.28, y + length - 0.28, 0.2, 0.8)
-        self.rect("met4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
-        return (x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2), \
+        self.cuts("via3", x + 0.28, y + length - 0.88, x + width - 0.28, y + length - 0.28, 0.2, 0.8)
+        self.rect("met4", x + 0.2, y + length - 1.0, x + width - 0.2, y + length - 0.2)
+        return (x + 0.2, y + length - 1.0, x + width - 0.2, y + length - 0.2), \
             (x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
 
     def mos(self, x, y, w, l, kind, lvt=False):
