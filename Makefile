@@ -24,9 +24,7 @@ build/model/boora.osdi: model/boora.va
 BLOCKS := boora_core boora_divider boora_bias boora_stage2 boora_hold boora_output
 
 layout:
-	@for block in $(BLOCKS); do \
-	  if [ -f layout/$$block.py ]; then python3 layout/$$block.py build/layout/$$block.gds || exit 1; fi; \
-	done
+	@for block in $(BLOCKS); do python3 layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 # every configuration under signoff/, then the open items
 signoff: model layout

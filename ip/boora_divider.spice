@@ -45,15 +45,15 @@ xi3p t3n TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xi3n t3n TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * fixed part of Rt
-xrtf_1 nt4 ntf1 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrtf_2 ntf1 ntf2 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrtf_3 ntf2 ntf3 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrtf_4 ntf3 ntf4 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrtf_1 nt4 ntf1 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrtf_2 ntf1 ntf2 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrtf_3 ntf2 ntf3 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrtf_4 ntf3 ntf4 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
 xrtf_5 ntf4 ntf5 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrtf_6 ntf5 ntf6 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrtf_7 ntf6 ntf7 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrtf_8 ntf7 ntf8 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrtf_9 ntf8 ntf9 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrtf_6 ntf5 ntf6 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrtf_7 ntf6 ntf7 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrtf_8 ntf7 ntf8 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrtf_9 ntf8 ntf9 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrtf_10 ntf9 ntf10 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70
 xrtf_11 ntf10 ntf11 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70
 xrtf_12 ntf11 ntf12 VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=70
@@ -93,9 +93,9 @@ xrbf_26 nbf25 nb4 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
 * their gates.
 
 * bottom bit 3, in circuit at codes -8 to -1
-xrb3_1 nb4 nb31 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrb3_2 nb31 nb32 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrb3_3 nb32 nb33 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrb3_1 nb4 nb31 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrb3_2 nb31 nb32 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrb3_3 nb32 nb33 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
 xrb3_4 nb33 nb34 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrb3_5 nb34 nb35 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrb3_6 nb35 nb36 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
@@ -115,9 +115,9 @@ xrb3_19 nb318 nb319 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrb3_20 nb319 nb320 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrb3_21 nb320 nb321 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xrb3_22 nb321 nb322 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
-xrb3_23 nb322 nb323 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrb3_24 nb323 nb324 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
-xrb3_25 nb324 nb3 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=4.26
+xrb3_23 nb322 nb323 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrb3_24 nb323 nb324 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
+xrb3_25 nb324 nb3 VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xsb3 nb4 t3n nb3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 110 ohm on at tt, 4% of a unit
 
 * bottom bit 2
@@ -164,9 +164,5 @@ xsx1b nsx1 TRIM3 nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xrx0_1 nx1 VSS VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=23.83
 xsx0a nx1 TRIM0 nsx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsx0b nsx0 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* estimated wire loads
-Cw_vdiv vdiv VSS 10f
-Cw_nt0 nt0 VSS 2f
 
 .ends boora_divider
