@@ -74,9 +74,9 @@ alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&to
 * return to the project's tolerance and the plain trapezoidal rule for the power-up
 option reltol=1e-4 xmu=0.5
 
-* Bound the step only as the slow ramps require, at a 2000th of the ramp and 0.2 us at least. The
+* Bound the step only as the slow ramps require, at a 500th of the ramp and 0.2 us at least. The
 * step control alone resolves the fast ramps and, past the ramp, the release.
-let tmax = ramp_time / 2000
+let tmax = ramp_time / 500
 if tmax < 0.2u
   let tmax = 0.2u
 end

@@ -55,6 +55,7 @@ let flat_2 = tail_end + 2u
 let tstop = tail_end + 5u
 set fall_top = "$&fall_top"
 set fall_bottom = "$&fall_bottom"
+set placed = "$&placed_v"
 alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u $&fall_top $&fall_end $&fall_bottom $&tail_end $&tail_bottom $&flat_1 $&tail_bottom $&flat_2 $&tail_bottom ]
 tran 1u $&tstop 0 5u
 
@@ -72,23 +73,56 @@ if vecmax(below) = 0
 end
 meas tran t_fall when half=0 fall=1 td=110u
 meas tran fall_v find v(VDD) at=t_fall
+
+* read a trip that lies above the slow ramp again, from 100 mV above the placed trip at 1 mV/us
+* A monitor with a fault can trip higher once settled than on the placing run, and is then read with
+* its lag rather than given no figure.
 if fall_v > $fall_top - 0.005
-  echo "trip: RESET_N fell within 5 mV of the start of the slow ramp, at $&fall_v V"
-  quit 1
+  echo "trip: RESET_N fell within 5 mV of the start of the slow ramp, at $&fall_v V, read again at 1 mV/us"
+  let high_top = $placed + 0.1
+  let high_end = 110u + 200u
+  let high_bottom = high_top - 0.2
+  let tstop = high_end + 5u
+  set high_top = "$&high_top"
+  alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u $&high_top $&high_end $&high_bottom ]
+  tran 1u $&tstop 0 5u
+  let half = v(RESET_N) - 0.5 * v(VDD)
+  meas tran approach_level find v(RESET_N) at=110u
+  if approach_level < 1.5
+    echo "trip: RESET_N fell on the approach, above $high_top V"
+    quit 1
+  end
+  let below = (half lt 0) * (time gt 110u)
+  if vecmax(below) = 0
+    echo "trip: RESET_N did not fall on the fast ramp"
+    quit 1
+  end
+  meas tran t_fall when half=0 fall=1 td=110u
+  meas tran fall_v find v(VDD) at=t_fall
+  if fall_v > $high_top - 0.005
+    echo "trip: RESET_N fell within 5 mV of the start of the fast ramp, at $&fall_v V"
+    quit 1
+  end
 end
 if fall_v < $fall_bottom
   echo "trip: RESET_N fell only below the slow ramp, at $&fall_v V, read at 1 mV/us"
 end
 
 * rising run: a dip to 1.42 V, a fast approach to 5 mV above the falling trip just measured, then
-* 55 mV up at {rate} mV/us, which reads 10 to 60 mV of hysteresis and fails on less
+* 1 mV/us to 15 mV above it, 30 mV at {rate} mV/us and 15 mV more at 1 mV/us
+* The slow part spans 15 to 45 mV of hysteresis, around the 20 to 40 mV that a part must have. A
+* rising trip outside it is still read, with the lag of the fast ramp, and fails on its figure.
 set fall = "$&fall_v"
 let rise_start = fall_v + 0.005
-let rise_top = rise_start + 0.055
-let rise_end = 140u + 0.055 / crossing_rate * 1e-3
+let slow_start = fall_v + 0.015
+let slow_top = fall_v + 0.045
+let rise_top = fall_v + 0.060
+let slow_begin = 150u
+let slow_end = slow_begin + 0.030 / crossing_rate * 1e-3
+let rise_end = slow_end + 15u
 let tstop = rise_end + 5u
 set rise_start = "$&rise_start"
-alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u 1.42 130u 1.42 140u $&rise_start $&rise_end $&rise_top ]
+alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u 1.42 130u 1.42 140u $&rise_start $&slow_begin $&slow_start $&slow_end $&slow_top $&rise_end $&rise_top ]
 tran 1u $&tstop 0 5u
 
 * rising crossing, which must come after the approach and clear of it
@@ -104,13 +138,13 @@ if vecmax(above) = 0
   quit 1
 end
 meas tran t_rise when half=0 rise=1 td=100u
-if t_rise < 150u
-  echo "trip: RESET_N rose on the approach, before the slow ramp"
+if t_rise < 140u
+  echo "trip: RESET_N rose on the approach, before the rising ramp"
   quit 1
 end
 meas tran rise_v find v(VDD) at=t_rise
 if rise_v < $rise_start + 0.005
-  echo "trip: RESET_N rose within 5 mV of the start of the slow ramp, at $&rise_v V"
+  echo "trip: RESET_N rose within 5 mV of the start of the rising ramp, at $&rise_v V"
   quit 1
 end
 let hyst = 1000 * (rise_v - $fall)

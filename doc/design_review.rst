@@ -317,6 +317,12 @@ the project.
        rising trip moved 0.4 to 0.6 mV lower.
      - ``trip_rise``, ``hysteresis`` and the time points of the trip bench (recorded runs).
 
+Two minor points were read in the drawn core, each computed at under 0.2 mV of trip. The R1a and
+R1b interleave was antisymmetric, with centroids 2.3 um apart, and four of the twelve Q12 units sat on
+the array's edge with no dummy beyond them. Both were mended when the core moved to the shared drawing
+steps. R1a and R1b now split only the units at distances 1, 2 and 4 from R2, which puts their
+centroids 0.09 um apart, and a dummy beyond each edge unit makes the PNP array a cross of 29 cells.
+
 Review of the release detector
 ------------------------------
 

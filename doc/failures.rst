@@ -317,3 +317,57 @@ The same run failed the trip bench in one mismatch sample at fs_hot, 27 C: its f
 above the trip. While RESET_N was high, the detector's threshold node det_high was left floating once
 its load was held off, and the run was numerically ill-conditioned there. An nfet now holds det_high
 low once released, and the sample reads within 1.5 mV at reltol=1e-3 and 1e-4.
+
+Narrow strings sized in the wrong model
+---------------------------------------
+
+When the blocks were drawn, the 0.35 um strings moved to res_high_po_0p35, the device that Magic
+extracts at that width. They were first sized from the kit's ngspice library, in which _0p35 is a
+model of its own, 13.6% above the generic device at the same length. The models that the sign-off
+simulates take _0p35 as the generic device at w = 0.35 um, so the bias string came out 11.5% low
+(2.47 against 2.79 Mohm), the hold's V_hold rose by about 20 mV, and the release timer ran 13% early
+(4.35 us at tt on the output block's schematic). Every string was sized again in the simulated
+models, where a fold costs about 1 kohm of contact heads, and each folded unit is now within 0.1% of
+the unfolded unit it replaces.
+
+Top plates covered in metal 4
+-----------------------------
+
+The MIM capacitors were first drawn with metal 4 over the whole top plate. Magic's extraction then
+added about 0.2 fF/um2 between the top plate and the bottom plate, 59 fF of wiring on the deglitch
+node, and the release at tt took 5.70 us instead of 5.44 us (output configuration, scratch runs).
+The top plates are now contacted by a metal 4 strip along one edge (layout/draw.py).
+
+Hold assertion slowed by the detect node's wiring
+-------------------------------------------------
+
+With the hold drawn and extracted, the hold block alone asserted 2.31 us after the rail passed V_hold
+on a 3 us fall to 0.4 V below it at fs_hot and -40 C, against 0.44 us on its schematic and a limit of
+1.5 us (hold_assert, first run of the whole monitor extracted). The pull-up that raises detect carries
+a few nanoamperes near V_hold, and the wiring added 5.9 fF from VDD to detect, which drags detect down
+with the falling rail, and 4.7 fF from detect to release, which the release inverter turns into Miller
+charge. Removing either in the extracted netlist took the delay to 1.6 us, and both to 1.07 us. The
+hold's channel tracks are now 1.6 um apart instead of 0.8 um, which took detect to release down to
+2.7 fF, and XCdetect is 1 x 1 um instead of 2 x 2 um, because the 6.4 fF of wiring from VDD already
+gives most of the lift that the capacitor was sized for. The worst case reads 1.25 us.
+
+Short dip missed after the deglitch node was extracted
+-----------------------------------------------------
+
+In the same run a 0.3 us dip to 1.2 V at sf_cold and -40 C never reset RESET_N (recovery_releases and
+recovery_falls read 0). The comparator read the dip only after the rail had returned and held ok low
+for about 200 ns, and the filter node rose to 0.786 V, short of the Schmitt trigger's rising threshold.
+The extraction had added 39 fF to the 0.52 pF filter node (16 fF to VSS, 7 fF to VDD), which slowed the
+filter by 7%. xcdv and xcdg are now smaller by the wiring to their own supplies, 12.17 and 10.03 um a
+side, so the filter node carries its designed capacitance again.
+
+Planted faults that stopped reaching the simulation
+---------------------------------------------------
+
+Once every block was drawn, the planted hold fault, a patch of the hold's schematic only, changed
+nothing that was simulated, because the rows simulate the extracted layout, and response_deep did not
+fail. The patch now makes the same slip in the schematic and in the layout script, which stay LVS
+clean together. The planted hysteresis fault was caught at four corners, but at sf_cold and 0 C the
+faulty monitor tripped 7 mV above the placing run, inside the 5 mV guard at the top of the trip bench's
+slow fall, and the bench gave no figure, which does not count as a failing row. The trip bench now
+reads such a trip again on a fast fall from 100 mV above the placed trip.

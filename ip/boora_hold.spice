@@ -47,7 +47,7 @@ XMhyst_switch detect release hyst_tap VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0
 * the reference string lags and sense would otherwise release the hold early.
 XMdetect detect sense detect_source VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ density with the stack pfet sets V_hold, 2.8 mV sigma
 XMdetect_bias detect_source nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten bias units, a switch once nbias has settled
-XCdetect detect VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF lifts detect with VDD on a power-up from 0 V
+XCdetect detect VDD sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ with 6.6 fF of wiring, about 9 fF lifts detect with VDD on a power-up from 0 V
 
 * catch fast drops
 * The reservoir keeps the supply of the last half microsecond, so the kick pfet conducts only when

@@ -74,8 +74,8 @@ xrdg4 string3 filtered VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=109 $ as xrdg
 * The capacitance is split 0.4 to VDD and 0.6 to VSS. The falling threshold moves with about 0.46 of
 * the rail, so a fast fall lifts the filter node away from it instead of dragging it across, and
 * 0.4 of the rail still holds the node above both thresholds on a power-up below 0.8 V.
-xcdg filtered VDD sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
-xcdv filtered VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, 0.52 pF in all, small plates and a long string for the least area
+xcdg filtered VDD sky130_fd_pr__cap_mim_m3_1 w=10.03 l=10.03 $ 0.21 pF with the 7 fF of wiring to VDD
+xcdv filtered VSS sky130_fd_pr__cap_mim_m3_1 w=12.17 l=12.17 $ 0.31 pF with the 16 fF of wiring to VSS, 0.52 pF in all, small plates and a long string for the least area
 
 * preset the filter to rail low
 xpre filtered hold_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, fills 0.52 pF within 0.15 us at 1 V and -40 C; l=1 for its leakage at ff, 105 C

@@ -50,9 +50,9 @@ RB_PLACES = [26, 24, 23, 22, 21, 19, 18, 17, 15, 14, 13, 12, 10, 9, 8, 6, 5, 4, 
 ROW_FIXED = [(rt, RT_PLACES, "bottom"), (rb, RB_PLACES, "bottom")]
 
 # switches: width, length, fingers, source, gate, drain
-PFETS = {"xsh": (10, 0.15, 4, "VDD", "uv", "nt0"), "xst0": (10, 0.15, 4, "nt0", "TRIM0", "nt1"),
-         "xst1": (10, 0.15, 4, "nt1", "TRIM1", "nt2"), "xst2": (10, 0.15, 4, "nt2", "TRIM2", "nt3"),
-         "xst3": (10, 0.15, 4, "nt3", "t3n", "nt4"), "xi3p": (1, 0.5, 1, "VDD", "TRIM3", "t3n")}
+PFETS = {"xsh": (20, 0.15, 2, "VDD", "uv", "nt0"), "xst0": (20, 0.15, 2, "nt0", "TRIM0", "nt1"),
+         "xst1": (20, 0.15, 2, "nt1", "TRIM1", "nt2"), "xst2": (20, 0.15, 2, "nt2", "TRIM2", "nt3"),
+         "xst3": (20, 0.15, 2, "nt3", "t3n", "nt4"), "xi3p": (1, 0.5, 1, "VDD", "TRIM3", "t3n")}
 NFETS = {"xi3n": (0.5, 0.5, 1, "VSS", "TRIM3", "t3n"), "xsb3": (10, 0.15, 1, "nb4", "t3n", "nb3"),
          "xsb2": (10, 0.15, 1, "nb3", "TRIM2", "nb2"), "xsb1": (10, 0.15, 1, "nb2", "TRIM1", "nb1"),
          "xsb0": (10, 0.15, 1, "nb1", "TRIM0", "nb0"), "xsx2a": (10, 0.15, 1, "nb0", "TRIM2", "nsx2"),

@@ -13,6 +13,7 @@ rect, via1, via2, via3, riser, label, ring, channel = (d.rect, d.via1, d.via2, d
 R_WIDTH = 0.35
 R_LENGTH = 89.23
 R_PITCH = 0.94
+TRACK = 1.6
 REF_FOLDS = 16 * 5
 RESERVOIR_FOLDS = 4 * 5
 
@@ -79,10 +80,10 @@ CAP_X = X_DETECT + 2.75
 tracks_bottom = channel(bottom, {"VSS": [N_LEFT + 0.205], "VDD": [X_VDD],
                                  "reservoir": [K_LEFT + 0.205, X_RESERVOIR], "nbias": [X_NBIAS], "sense": [X_SENSE],
                                  "pbias": [X_PBIAS], "detect": [X_DETECT], "release": [X_RELEASE]},
-                        Y_ROW - 1.0, -0.8)
+                        Y_ROW - 1.0, -TRACK)
 tracks_top = channel(top, {"VDD": [X_VDD], "nbias": [X_NBIAS], "sense": [X_SENSE], "pbias": [X_PBIAS],
                            "detect": [X_DETECT], "release": [X_RELEASE]},
-                     Y_ROW + 2 + 1.2, 0.8)
+                     Y_ROW + 2 + 1.2, TRACK)
 B_BOTTOM = min(tracks_bottom.values()) - 1.0
 B_TOP = max(tracks_top.values()) + 1.0
 
@@ -99,7 +100,7 @@ via1(K_LEFT + 0.205, tracks_bottom["reservoir"])
 CRES_Y = B_BOTTOM
 CDET_Y = CRES_Y + 12 + 1.5
 cres_top, cres_bottom = d.capacitor(CAP_X, CRES_Y, 12, 12)
-cdet_top, cdet_bottom = d.capacitor(CAP_X, CDET_Y, 2, 2)
+cdet_top, cdet_bottom = d.capacitor(CAP_X, CDET_Y, 1, 1)
 CAP_TOP = cdet_bottom[3]
 
 # take each top plate out on met4 to its riser, which lies over 2.5 um from the plate

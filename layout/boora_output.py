@@ -38,16 +38,16 @@ TIMER_ROW = [
     (0.42, 2, "ntap", "released", "VDD", False),
 ]
 
-# The pair is four fingers a side in the order ABBA ABBA, each side with two fingers either way round, so that
-# both centroids fall in the middle. A dummy closes each end.
-A = (14.5, 2, "det_tail", "ad", "det_out", True)
-B = (15, 2, "det_tail", "bd", "det_mir", True)
-A_BACK = (14.5, 2, "det_out", "ad", "det_tail", True)
-B_BACK = (15, 2, "det_mir", "bd", "det_tail", True)
-DUMMY = (15, 2, "VSS", "VSS", "VSS", True)
-TAIL = (10, 2, "VSS", "det_bias", "det_tail", True)
-TAIL_BACK = (10, 2, "det_tail", "det_bias", "VSS", True)
-DETECTOR_ROW = [DUMMY, A, B, B_BACK, A_BACK, A, B, B_BACK, A_BACK, DUMMY, TAIL, TAIL_BACK, TAIL, TAIL_BACK,
+# The pair is two fingers a side in the order ABBA, each side with one finger either way round, so that both
+# centroids fall in the middle. A dummy closes each end.
+A = (29, 2, "det_tail", "ad", "det_out", True)
+B = (30, 2, "det_tail", "bd", "det_mir", True)
+A_BACK = (29, 2, "det_out", "ad", "det_tail", True)
+B_BACK = (30, 2, "det_mir", "bd", "det_tail", True)
+DUMMY = (30, 2, "VSS", "VSS", "VSS", True)
+TAIL = (20, 2, "VSS", "det_bias", "det_tail", True)
+TAIL_BACK = (20, 2, "det_tail", "det_bias", "VSS", True)
+DETECTOR_ROW = [DUMMY, A, B, B_BACK, A_BACK, DUMMY, TAIL, TAIL_BACK,
                 (2, 2, "VSS", "det_bias", "det_bias", True),
                 (4, 2, "VSS", "det_bias", "det_high", True),
                 (4, 4, "VSS", "nbias", "det_switch", True),
@@ -73,10 +73,8 @@ PFET_ROW = [
     (0.5, 1, "ptap", "released", "VSS", False),
 ]
 
-# xnh is drawn as two fingers of 5 um
 DRIVER_N = [(2, 0.15, "VSS", "bad", "RESET_N", False),
-            (5, 0.5, "RESET_N", "hold", "VSS", True),
-            (5, 0.5, "VSS", "hold", "RESET_N", True)]
+            (10, 0.5, "VSS", "hold", "RESET_N", True)]
 DRIVER_P = [(4, 0.35, "VDD", "hold", "pull_mid", False),
             (4, 0.35, "pull_mid", "bad", "RESET_N", False)]
 
@@ -190,7 +188,7 @@ L_TIMER = 69.2
 L_DEGLITCH = 54.5
 R_WIDTH = 1.6 + 0.35 + 31 * PITCH + 3.0 + 7 * PITCH + 1.6
 CAP_GAP = 3.0
-FILTER_CAPS = [("xcdv", 12.5, "filtered", "VSS"), ("xcdg", 10.2, "filtered", "VDD")]
+FILTER_CAPS = [("xcdv", 12.17, "filtered", "VSS"), ("xcdg", 10.03, "filtered", "VDD")]
 DETECTOR_CAPS = [("xca", 20.0, "ad", "VSS"), ("xcb", 18.14, "bd", "VSS"), ("xcf", 8.43, "bd", "VDD")]
 
 
@@ -271,7 +269,7 @@ for net, y in top_tracks.items():
     stops[net].append(y)
 
 # draw the deglitch capacitors beside the array and the detector's above it
-draw_caps(FILTER_CAPS, RR[2] + 3.0, RR[1] + 1.0 + 12.5, stops)
+draw_caps(FILTER_CAPS, RR[2] + 3.0, RR[1] + 1.0 + 12.17, stops)
 draw_caps(DETECTOR_CAPS, X_RIGHT - 1.0 - caps_width(DETECTOR_CAPS), max(top_tracks.values()) + 3.0 + 20.0, stops)
 
 # join each net's stops with its riser

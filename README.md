@@ -74,20 +74,35 @@ changes at the release can pull the trip above the rail and start a reset loop.
 
 ## Layout
 
-The core (branch resistors, PNP array, pair, mirror and tail) is drawn by `layout/boora_core.py`, a
-short klayout.db script, and `make layout` writes build/layout/boora_core.gds. The kit's
-pnp_05v5_W3p40L3p40 cells form a 5 x 5 array with Q1 in the centre, the twelve Q12 units around it and
-dummies on the rim. The 52 resistor units are interleaved with R2 in the middle and a dummy at each end,
-the pair is placed as dummy, A, B, B, A, dummy, followed by the tail, its dummy and the o1 clamp, and
-substrate and n-well rings guard each group. The branch nodes a and b are ports on metal 3, for the
-dip detector. The core measures 112 x 138 um. `signoff/boora_core.toml`
-checks it with DRC (KLayout and Magic), LVS (netgen) and the falling trip of the monitor with the
-extracted core, and every row of `signoff/boora.toml` simulates the extracted core.
+Every block is drawn by a short klayout.db script in layout/, and the scripts share the drawing steps
+of layout/draw.py (rectangles, vias, tap rings, labels, met2 channels, res_high_po units and folded
+strings, MIM capacitors and transistors). `make layout` writes each block to build/layout/. Each block
+has a configuration of its own, `signoff/boora_BLOCK.toml`, which runs DRC (KLayout and Magic), LVS
+(netgen) and extraction with capacitance, and one row on the monitor with that block drawn and
+extracted and the other blocks simulated from their schematics. In `signoff/boora.toml` every block is
+drawn and extracted, so every row there simulates the whole monitor from its layout. The blocks are
+not yet placed in a top cell, so the wires between them are not extracted.
 
-![Core layout](doc/layout_core.png)
+| Block | Size (um) | Area (um2) | Drawn for matching | Row of its own configuration |
+|---|---|---|---|---|
+| core | 126.5 x 137.8 | 17428 | R1a and R1b interleaved about R2, centroids 0.09 um apart, a dummy at each end; Q1 in the middle of twelve Q12, each with a dummy beyond it; pair as dummy, A, B, B, A, dummy | falling trip (locked) |
+| divider | 166.1 x 120.1 | 19945 | Rt's and Rb's 1.41 um units in one row on a common centroid, a dummy at each end; the 2.85 um trim and hysteresis units in one ring with dummies, each switch beside its segment | falling trip |
+| bias | 50.9 x 79.1 | 4022 | one folded string | response |
+| stage 2 | 27.2 x 29.9 | 814 | none needed | response |
+| hold | 97.0 x 116.2 | 11271 | stack pfet and detect nfet side by side across one well edge; reference and reservoir strings folded in one ring | hold margin |
+| output | 118.8 x 224.5 | 26676 | detector pair as ABBA ABBA fingers with end dummies, mirror side by side, xra and xrb folded side by side between dummies; the driver on supply risers of its own; supplies on the bottom plates of the MIM capacitors | response |
+| sum | | 80156 | | |
 
-The picture is written by `klayout -zz -r layout/plot_core.py` from the GDS. The other blocks are
-not drawn yet.
+The MIM capacitors (2.4 pF in all) and the narrow res_high_po strings (about 14 Mohm) take most of the
+area. Magic extracts res_high_po by its width as the kit's _0p35, _1p41 and _2p85 devices, which the
+simulated models take as the generic device at that width. A narrow unit is drawn as several folds
+that LVS joins in series, and each fold adds about 1 kohm of contact heads, so the folded units are
+slightly shorter than the unfolded ones were.
+
+![Layout of the six blocks](doc/layout.png)
+
+The picture shows, from left to right, the core, divider, bias, stage 2, hold and output, and is
+written by `klayout -zz -r layout/plot.py` from the GDS files.
 
 ## Results
 
