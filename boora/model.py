@@ -28,13 +28,13 @@ HOLD_DEGREE = 3
 
 # Comparator sweeps (V at the core input) and divider sweep (V at the supply)
 # Each point of a sweep costs milliseconds under the kit's models, so the comparator is swept in
-# 10 mV, then 1 mV and then 0.1 mV steps about its crossing, and the divider, which is linear within
-# 0.01 mV over 25 mV of supply, in 25 mV steps.
+# 10 mV, then 1 mV and then 0.1 mV steps about its crossing, and the divider, which is nearly linear in
+# the supply, in 75 mV steps (0.014 mV of model_trip at tt against 25 mV steps).
 FIRST_SUPPLY_V = 1.60
 INPUT_SWEEP = (0.85, 1.30, 10e-3)
 MEDIUM_SWEEP = (12e-3, 1e-3)
 FINE_SWEEP = (4e-3, 0.1e-3)
-SUPPLY_SWEEP = (1.40, 1.85, 25e-3)
+SUPPLY_SWEEP = (1.40, 1.85, 75e-3)
 
 # Response run: high level, overdrives below the falling trip and the low level before release
 HIGH_V = 1.80

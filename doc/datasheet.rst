@@ -636,8 +636,8 @@ divider. The tables above are from the newer run.
 .. image:: waveforms.png
    :alt: VDD and RESET_N through a 100 us power-up and a dip to 1.45 V
 
-.. image:: layout_core.png
-   :alt: Layout of the core
+.. image:: layout.png
+   :alt: Layout of the six blocks
 
 
 Connecting BOORA

@@ -86,12 +86,12 @@ not yet placed in a top cell, so the wires between them are not extracted.
 | Block | Size (um) | Area (um2) | Drawn for matching | Row of its own configuration |
 |---|---|---|---|---|
 | core | 126.5 x 137.8 | 17428 | R1a and R1b interleaved about R2, centroids 0.09 um apart, a dummy at each end; Q1 in the middle of twelve Q12, each with a dummy beyond it; pair as dummy, A, B, B, A, dummy | falling trip (locked) |
-| divider | 166.1 x 120.1 | 19945 | Rt's and Rb's 1.41 um units in one row on a common centroid, a dummy at each end; the 2.85 um trim and hysteresis units in one ring with dummies, each switch beside its segment | falling trip |
+| divider | 166.1 x 140.1 | 23267 | Rt's and Rb's 1.41 um units in one row on a common centroid, a dummy at each end; the 2.85 um trim and hysteresis units in one ring with dummies, each switch beside its segment | falling trip |
 | bias | 50.9 x 79.1 | 4022 | one folded string | response |
 | stage 2 | 27.2 x 29.9 | 814 | none needed | response |
-| hold | 97.0 x 116.2 | 11271 | stack pfet and detect nfet side by side across one well edge; reference and reservoir strings folded in one ring | hold margin |
-| output | 118.8 x 224.5 | 26676 | detector pair as ABBA ABBA fingers with end dummies, mirror side by side, xra and xrb folded side by side between dummies; the driver on supply risers of its own; supplies on the bottom plates of the MIM capacitors | response |
-| sum | | 80156 | | |
+| hold | 97.0 x 117.9 | 11441 | stack pfet and detect nfet side by side across one well edge; reference and reservoir strings folded in one ring | hold margin |
+| output | 118.8 x 244.5 | 29053 | detector pair as ABBA fingers with end dummies, mirror side by side, xra and xrb folded side by side between dummies; the driver on supply risers of its own; supplies on the bottom plates of the MIM capacitors | response |
+| sum | | 86025 | | |
 
 The MIM capacitors (2.4 pF in all) and the narrow res_high_po strings (about 14 Mohm) take most of the
 area. Magic extracts res_high_po by its width as the kit's _0p35, _1p41 and _2p85 devices, which the
@@ -179,7 +179,7 @@ monitor with the extracted core at three corners and -40, 27 and 105 C, and ends
 
 You need ngspice 45, OpenVAF (for the Verilog-A model), the sky130A PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy, pytest and the klayout package (matplotlib for the plots), Magic and netgen (for
-the core's DRC, LVS and extraction), and the `signoff` tool,
+every block's DRC, LVS and extraction), and the `signoff` tool,
 which runs every bench over the corners and mismatch samples and judges each figure against the locked
 limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While items that the sign-off
 judges stand in `signoff/pending`, a clean run ends `SIGNOFF OPEN`. Items of the project's own, such
@@ -189,7 +189,7 @@ Simulate the whole monitor at the typical corner (power-up, brown-outs, recovery
 
     make typical
 
-Run the tests (pytest, then the model and the core layout, then `signoff run` on every configuration
+Run the tests (pytest, then the model and the layout of every block, then `signoff run` on every configuration
 in `signoff/`, then the open items):
 
     make test
@@ -231,7 +231,7 @@ falling trips as `model.trip_error_mv`.
 | benches/ | ngspice testbenches (trip, por, step, recovery, dip, race, valid, hold, iq, function), the common testbench parts and the crossing corners |
 | boora/ | The trim search (trim and trim_part benches), the model fit (model bench), the dVBE measurement (dvbe bench), the model's long records and the fine sweep of dips at the end of the release time |
 | model/ | The Verilog-A model, compiled by `make model` into build/model/boora.osdi |
-| layout/ | The klayout.db script of the core and the script of its picture |
-| signoff/ | The sign-off configurations of the monitor and the drawn core, the locked limits and the list of open items |
+| layout/ | The klayout.db script of each block, their shared drawing steps (draw.py) and the script of their picture |
+| signoff/ | The sign-off configurations of the monitor and of each drawn block, the locked limits and the list of open items |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | The datasheet and its plots with their script, the design review, the design failures and the recorded runs |
