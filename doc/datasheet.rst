@@ -81,10 +81,9 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit ad3b369 (build/signoff/boora, values.csv and table.md), unless the Source column names another
-bench of the same run or a record. The core is simulated as its drawn layout extracted with its capacitance, and
-the divider, bias, stage 2, hold and output blocks as schematics with estimated wire loads (shown as
-"extracted core"). Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
+commit 1e97710 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+bench of the same run or a record. Every block is simulated as its drawn layout extracted with its
+capacitance (shown as "extracted"), and the wires between the blocks are not drawn yet. Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
 sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with them) and over -40, 0,
 27, 65 and 105 C where the row sweeps temperature. Typical is tt at 27 C. Mismatch figures are over
 30 fixed-seed samples at each corner. TRIM is 0000 unless stated.
@@ -104,170 +103,170 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - every corner and temperature
      - 1.592
      - 1.600
-     - 1.604
+     - 1.603
      - V
-     - extracted core
+     - extracted
    * - Falling trip, mean -/+ 3 sigma of mismatch
      - -40, 27 and 105 C
-     - 1.568
+     - 1.565
      -
      - 1.632
      - V
-     - extracted core
+     - extracted
    * - Rising trip
      - every corner and temperature
      - 1.619
      - 1.629
      - 1.634
      - V
-     - extracted core
+     - extracted
    * - Rising trip, mean + 3 sigma of mismatch
      - -40, 27 and 105 C
      -
      -
-     - 1.663
+     - 1.662
      - V
-     - extracted core
+     - extracted
    * - Hysteresis
      - codes 0000, 1000 and 0111
-     - 24.4
-     - 29.3
-     - 33.6
+     - 24.9
+     - 29.5
+     - 34.0
      - mV
-     - extracted core
+     - extracted
    * - Trim step
      - least-squares slope over the 16 codes at 27 C
      - 7.99
      - 8.01
-     - 8.05
+     - 8.04
      - mV
-     - extracted core (trim bench)
+     - extracted (trim bench)
    * - Trim range
      - code 1000 to code 0111 at 27 C
      - 119.4
      - 119.8
-     - 120.3
+     - 120.2
      - mV
-     - extracted core (trim bench)
+     - extracted (trim bench)
    * - Error after one trim at 27 C
      - worst code, its drift over -40 to 105 C plus half a step
      -
      -
      - 9.6
      - mV
-     - extracted core (trim bench)
+     - extracted (trim bench)
    * - Error after one trim at 27 C, mismatch samples
      - 10 samples a corner, each trimmed to its nearest code
-     - 2.6
+     - 2.7
      -
-     - 10.2
+     - 9.8
      - mV
-     - extracted core (trim_part bench)
+     - extracted (trim_part bench)
    * - Reset delay
      - 100 ns step from 1.8 V to 1.5 V, to RESET_N below 0.2 V
-     - 0.61
-     - 0.74
-     - 0.95
+     - 0.70
+     - 0.85
+     - 1.08
      - us
-     - extracted core
+     - extracted
    * - Reset delay, deep steps
      - 100 ns step from 1.8 V to 0.8 to 1.45 V
-     - 0.08
+     - 0.09
      -
-     - 0.85
+     - 1.02
      - us
-     - extracted core
+     - extracted
    * - Reset delay on slow falls
      - 1 and 3 us falls to 0.8, 1.0 and 1.2 V, from the rail passing 1.54 V
-     - 0.36
+     - 0.47
      -
-     - 0.82
+     - 1.44
      - us
-     - extracted core
+     - extracted
    * - RESET_N held low after a brown-out
      - every step and fall above, RESET_N below 0.2 V
-     - 58.0
+     - 57.9
      -
      -
      - us
-     - extracted core (end of the run)
+     - extracted (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 9.5
+     - 10.4
      -
      -
      - mV
-     - extracted core
+     - extracted
    * - Supply at release after a dip
      - dips to 0.8, 1.0 and 1.2 V for 0.3, 2 and 10 us
      - 1.710
      -
      -
      - V
-     - extracted core
+     - extracted
    * - Supply at release, dip during the release time
      - 100 ns fall to 1.5 V, 1 to 6 us after the rail passes 1.70 V
      - 1.710
      -
      -
      - V
-     - extracted core (race bench)
+     - extracted (race bench)
    * - Release time
      - 100 ns step from 1.5 V to the corner supply, to RESET_N rising; every corner, and 30 samples
        at slow_cold and fs_hot
-     - 3.54
-     - 4.92
-     - 8.05
+     - 3.90
+     - 5.49
+     - 8.54
      - us
-     - extracted core (release bench)
+     - extracted (release bench)
    * - Release time, sigma over mean of mismatch
      - 30 samples at slow_cold and at fs_hot
      -
      -
-     - 2.7
+     - 3.0
      - %
-     - extracted core (release_spread)
+     - extracted (release_spread)
    * - Release on a rail with ripple, from the rail first passing 1.70 V
      - 20 us power-up to a rail of 1.71 V to 1.71 V + pp, 100 and 200 mV at 0.3, 1 and 3 MHz;
        and 100 mV at 1 MHz in 30 samples at slow_cold and sf_cold
-     - 1.57
+     - 1.92
      -
-     - 7.11
+     - 7.73
      - us
-     - extracted core (ripple bench)
+     - extracted (ripple bench)
    * - Supply current during reset
      - rail held at 1.5 V, RESET_N low, every corner; and 30 samples at slow_cold and fs_hot
-     - 20.3
-     - 25.0
-     - 27.7
+     - 18.3
+     - 24.9
+     - 27.6
      - uA
-     - extracted core (release bench)
+     - extracted (release bench)
    * - RESET_N from 0.8 V to the rising trip
      - 10 us and 1 ms ramps, and 5 us ramps at fs_hot and slow_cold, every mismatch sample
      -
      -
-     - 1.3
+     - 27
      - mV
-     - extracted core
+     - extracted
    * - Hold above the lowest valid supply
      - falling and rising sweeps, every corner
-     - 185.4
+     - 184.7
      -
      -
      - mV
-     - extracted core (valid bench)
+     - extracted (valid bench)
    * - Hold above the lowest valid supply, mismatch
      - every sample at -40, 27 and 105 C
-     - 120.5
+     - 125.1
      -
      -
      - mV
-     - extracted core (valid bench)
+     - extracted (valid bench)
    * - Hold assertion, hold block alone
      - 0.1 to 3 us falls to 0.1 and 0.4 V below V_hold
      -
      -
-     - 0.61
+     - 1.25
      - us
      - hold bench
    * - Lowest RESET_N during a 50 ns dip to 1.5 V
@@ -276,26 +275,26 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      -
      -
      - V
-     - extracted core
+     - extracted
    * - Quiescent current
      - 1.8 V, tt, 27 C
      -
-     - 8.21
+     - 8.22
      -
      - uA
-     - extracted core
+     - extracted
    * - Quiescent current
      - every corner and -40, 27 and 105 C
      - 6.62
      -
      - 11.22
      - uA
-     - extracted core (quiescent_corners)
+     - extracted (quiescent_corners)
    * - Model falling trip against the transistors
      - -40, 0, 27, 65 and 105 C at every corner
      -
      -
-     - 1.20
+     - 1.29
      - mV
      - model bench
 
@@ -308,8 +307,8 @@ only above 1.70 V and ended high in all 180 runs. On a rail of 1.71 V to 1.91 V 
 3 MHz it rose exactly once and never fell again, at every corner and in every mismatch sample run.
 The release time at tt, 27 C and the figures of the other corners without mismatch are those of
 ``signoff sim signoff/boora.toml release --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
-on commit ad3b369: 4.92 us at tt, 7.60 us at slow_cold, 3.54 us at fast_hot, 7.04 us at sf_cold and
-4.06 us at fs_hot, with 25.0, 23.8, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
+on commit 1e97710: 5.49 us at tt, 8.12 us at slow_cold, 3.90 us at fast_hot, 7.54 us at sf_cold and
+4.51 us at fs_hot, with 24.9, 23.7, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
 timer's reference draw no current once RESET_N is high. The hold asserts between 0.65 V (fs, 105 C) and
 1.36 V (sf, -40 C) in the valid runs.
 
@@ -325,7 +324,7 @@ Quiescent current at the corner supply, from the quiescent_corners row of the sa
      - 105 C (uA)
    * - tt, 1.8 V
      - 8.02
-     - 8.21
+     - 8.22
      - 8.36
    * - slow_cold (ss, 1.71 V)
      - 6.62
@@ -338,7 +337,7 @@ Quiescent current at the corner supply, from the quiescent_corners row of the sa
    * - sf_cold (sf, 1.71 V)
      - 6.63
      - 6.82
-     - 6.94
+     - 6.95
    * - fs_hot (fs, 1.98 V)
      - 10.61
      - 10.83
@@ -350,9 +349,9 @@ Trim
 TRIM is a two's-complement code with TRIM3 as the sign bit. Each code moves the falling trip by about
 8 mV. Each bit switches a segment at the top of the divider and a matching one at its bottom, so the
 divider's source resistance stays at 91.1 to 91.4 kohm over the codes and every code drifts by about
-the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.6 mV of that at code
+the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.8 mV of that at code
 0000. The falling trips below are those
-of the trim bench at tt and 27 C in the run above (extracted core). At the other corners each code
+of the trim bench at tt and 27 C in the run above (extracted). At the other corners each code
 lies within 4 mV of these values. To trim a part, measure its falling trip at 27 C with TRIM at
 0000 and choose the code whose shift brings it nearest 1.60 V.
 
@@ -366,68 +365,68 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - Shift (mV)
    * - 1000
      - -8
-     - 1.5354
-     - -64.6
+     - 1.5352
+     - -64.8
    * - 1001
      - -7
      - 1.5424
      - -57.6
    * - 1010
      - -6
-     - 1.5502
-     - -49.8
+     - 1.5501
+     - -49.9
    * - 1011
      - -5
      - 1.5577
      - -42.3
    * - 1100
      - -4
-     - 1.5665
-     - -33.5
+     - 1.5664
+     - -33.6
    * - 1101
      - -3
-     - 1.5747
-     - -25.3
+     - 1.5745
+     - -25.5
    * - 1110
      - -2
-     - 1.5835
-     - -16.5
+     - 1.5834
+     - -16.6
    * - 1111
      - -1
-     - 1.5922
-     - -7.8
+     - 1.5921
+     - -7.9
    * - 0000
      - 0
      - 1.6000
      - +0.0
    * - 0001
      - 1
-     - 1.6070
-     - +7.0
+     - 1.6069
+     - +6.9
    * - 0010
      - 2
-     - 1.6147
-     - +14.7
+     - 1.6146
+     - +14.6
    * - 0011
      - 3
-     - 1.6221
-     - +22.1
+     - 1.6220
+     - +22.0
    * - 0100
      - 4
      - 1.6306
      - +30.6
    * - 0101
      - 5
-     - 1.6384
-     - +38.4
+     - 1.6383
+     - +38.3
    * - 0110
      - 6
-     - 1.6469
-     - +46.9
+     - 1.6467
+     - +46.7
    * - 0111
      - 7
-     - 1.6551
-     - +55.1
+     - 1.6550
+     - +55.0
 
 PNP pair
 --------
@@ -624,8 +623,10 @@ The plots are made by ``make plots`` (doc/plots.py) from the full run on commit 
 and the waveform bench (benches/wave.sp at tt). The sign-off tool labels a run with any schematic
 block "schematic", so the title of the first plot says so although its core is extracted. The
 plots predate the divider of commit f1cda24, whose trim bits also switch bottom segments, and the
-output block's dip detector and release timer, so they show the trim steps, hysteresis and drift of the former
-divider. The tables above are from the newer run.
+output block's dip detector and release timer, and the drawing of every block, so they show the trim
+steps, hysteresis and drift of the former divider on the schematics. The tables above are from the
+newer run. The layout picture is written by ``klayout -zz -r layout/plot.py`` from the GDS of commit
+1e97710 and shows, from left to right, the core, divider, bias, stage 2, hold and output.
 
 .. image:: trip_temperature.png
    :alt: Falling and rising trip against temperature at every corner
@@ -653,14 +654,16 @@ at the release could pull the trip above the rail and start a reset loop. Every 
 VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch half on.
 Leave TRIM at 0000 in an untrimmed part.
 
-The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 20 to 28 uA while it holds
+The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 18 to 28 uA while it holds
 RESET_N low above about 1.5 V. It needs no reference, bias or enable.
 
 What was not verified
 ---------------------
 
-- Only the core is drawn. The divider, bias, stage 2, hold and output blocks are simulated as
-  schematics with estimated wire loads, and their layout parasitics are not known.
+- Every block is drawn and extracted with its capacitance, but the blocks are not yet placed in a
+  top cell. The wires between them, and their coupling, are not in any figure, and no LVS of the
+  whole monitor has been run.
+- Wire resistance is not extracted (capacitance only).
 - Noise was not simulated. ngspice's devices are silent in transient, so the trip figures carry no
   noise, and no noise analysis of the comparator was made.
 - Mismatch was run with 30 fixed-seed samples a corner on the trip, power-up and hold rows, and 10 on
