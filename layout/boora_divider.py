@@ -116,14 +116,8 @@ def fingers(dw, x, y, w, l, count, kind, source, gate, drain):
     dw.rect("poly", x + 0.29, y + w + 0.17, right - 0.29, y + w + 0.5)
 
     # contact the bar in its middle, on a pad wide enough for two cuts
-    c1, c2 = y + w + 0.25, y + w + 0.42
-    middle, pad = (x + right) / 2, 0.47
-    dw.rect("poly", middle - pad, c1 - 0.08, middle + pad, c2 + 0.08)
-    dw.cuts("licon", middle - pad + 0.1, c1, middle + pad - 0.1, c2, 0.17, 0.34)
-    dw.rect("npc", middle - pad, c1 - 0.1, middle + pad, c2 + 0.1)
-    dw.rect("li", middle - pad, c1, middle + pad, c2)
-    dw.cuts("mcon", middle - pad + 0.1, c1, middle + pad - 0.1, c2, 0.17, 0.36)
-    dw.rect("met1", middle - pad, c1 - 0.03, middle + pad, c2 + 0.03)
+    middle = (x + right) / 2
+    y_gate = dw.gate_contact(middle, y + w, 0.47)
 
     # contact the strips
     contacts = int((w - 0.12 - 0.17) / 0.34) + 1
@@ -138,7 +132,7 @@ def fingers(dw, x, y, w, l, count, kind, source, gate, drain):
         dw.cuts("mcon", c - 0.085, low + 0.06, c + 0.085, high - 0.06, 0.17, 0.36)
         dw.rect("met1", c - 0.115, low, c + 0.115, high)
         pins.append((source if index % 2 == 0 else drain, c, low + 0.2, 0.23))
-    return pins, (gate, middle, (c1 + c2) / 2, 0.4)
+    return pins, (gate, middle, y_gate, 0.4)
 
 
 def switch_row(dw, y, switches, places, kind):

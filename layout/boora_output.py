@@ -83,18 +83,6 @@ def row_width(islands, gap):
     return sum(0.58 + island[1] + gap for island in islands) - gap + 3.0
 
 
-def place(drawing, x, y, islands, kind, gap):
-    """Draw islands left to right, bottom aligned; return the strip pins, the gate pins and the gaps' middles."""
-    bottom, top, gaps = [], [], []
-    for w, l, left, gate, right, lvt in islands:
-        (xl, xg, xr), (y_sd, y_gate) = drawing.mos(x, y, w, l, kind, lvt)
-        bottom += [(left, xl, y_sd + 0.2, 0.23), (right, xr, y_sd + 0.2, 0.23)]
-        top.append((gate, xg, y_gate, 0.4))
-        x += 0.58 + l + gap
-        gaps.append(x - gap / 2)
-    return bottom, top, gaps[:-1]
-
-
 def exits_for(pins, supply, side, supply_column=None):
     exits = {}
     for net, _, _, _ in pins:
@@ -107,7 +95,7 @@ def exits_for(pins, supply, side, supply_column=None):
 
 def track_count(x, islands, kind, gap, supply, side, supply_column):
     scratch = Drawing("scratch")
-    bottom, top, _ = place(scratch, x, 0, islands, kind, gap)
+    bottom, top, _ = scratch.mos_row(x, 0, islands, kind, gap)
     counts = []
     for pins, column in ((bottom, supply_column), (top, None)):
         tracks = scratch.channel(pins, exits_for(pins, supply, side, column), 0, STEP)
@@ -122,7 +110,7 @@ def draw_row(x_left, y_floor, islands, kind, gap, supply_column, stops):
     side = x_right - 0.205
     n_bottom, n_top = track_count(x_left + 1.5, islands, kind, gap, supply, side, supply_column)
     y0 = y_floor + 2.0 + STEP * (n_bottom - 1)
-    bottom, top, gaps = place(d, x_left + 1.5, y0, islands, kind, gap)
+    bottom, top, gaps = d.mos_row(x_left + 1.5, y0, islands, kind, gap)
     tracks_bottom = d.channel(bottom, exits_for(bottom, supply, side, supply_column), y0 - 1.0, -STEP)
     tracks_top = d.channel(top, exits_for(top, supply, side), y0 + max(i[0] for i in islands) + 1.2, STEP)
     box = (x_left, y_floor, x_right, max(tracks_top.values()) + 1.0)

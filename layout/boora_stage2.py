@@ -23,17 +23,6 @@ def exits(pins, extra):
     return {**{net: [X_RISER[net]] for net in CROSSING if net in nets}, **extra}
 
 
-def row(x, y, devices, kind):
-    """Place one row of transistors; return their strip pins and gate pins."""
-    strips, gates = [], []
-    for w, l, left, gate, right, lvt in devices:
-        (xl, xg, xr), (y_sd, y_gate) = d.mos(x, y, w, l, kind, lvt)
-        strips += [(left, xl, y_sd + 0.2, 0.23), (right, xr, y_sd + 0.2, 0.23)]
-        gates.append((gate, xg, y_gate, 0.4))
-        x += 0.58 + l + GAP
-    return strips, gates, x - GAP
-
-
 # plan the columns
 X0 = 1.5
 width = sum(0.58 + device[1] + GAP for device in NFETS) - GAP
@@ -43,7 +32,7 @@ X_PORT = RIGHT + 1.2 + 1.0 * len(CROSSING)
 
 # draw the nfets and their channels inside a substrate ring
 N_Y0 = 5.0
-n_strips, n_gates, _ = row(X0, N_Y0, NFETS, "n")
+n_strips, n_gates, _ = d.mos_row(X0, N_Y0, NFETS, "n", GAP)
 n_low = d.channel(n_strips, exits(n_strips, {"VSS": [RIGHT - 0.205]}), N_Y0 - 1.0, -0.8)
 n_high = d.channel(n_gates, exits(n_gates, {"nbias": [X_PORT]}), N_Y0 + 4 + 1.2, 0.8)
 NR = (0.0, min(n_low.values()) - 1.0, RIGHT, max(n_high.values()) + 1.0)
@@ -52,7 +41,7 @@ d.via1(RIGHT - 0.205, n_low["VSS"])
 
 # draw the pfets and their channels in an nwell ringed by VDD taps
 P_Y0 = NR[3] + 2.0 + 0.2 + 0.41 + 3.6
-p_strips, p_gates, _ = row(X0, P_Y0, PFETS, "p")
+p_strips, p_gates, _ = d.mos_row(X0, P_Y0, PFETS, "p", GAP)
 p_low = d.channel(p_strips, exits(p_strips, {"VDD": [RIGHT - 0.205, X_PORT]}), P_Y0 - 1.0, -0.8)
 p_high = d.channel(p_gates, exits(p_gates, {"o1": [X_PORT]}), P_Y0 + 1 + 1.2, 0.8)
 PR = (0.0, min(p_low.values()) - 1.0, RIGHT, max(p_high.values()) + 1.0)

@@ -195,6 +195,19 @@ class Drawing:
         return (x + 0.2, y + length - 1.0, x + width - 0.2, y + length - 0.2), \
             (x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
 
+    def gate_contact(self, x, top, pad):
+        """Contact poly on a pad of half width pad centred on x, 0.25 um above a diffusion's top edge.
+
+        The clearance is the pfet's licon.9. Returns the contact's y."""
+        c1, c2 = top + 0.25, top + 0.42
+        self.rect("poly", x - pad, c1 - 0.08, x + pad, c2 + 0.08)
+        self.cuts("licon", x - pad + 0.1, c1, x + pad - 0.1, c2, 0.17, 0.34)
+        self.rect("npc", x - pad, c1 - 0.1, x + pad, c2 + 0.1)
+        self.rect("li", x - pad, c1, x + pad, c2)
+        self.cuts("mcon", x - pad + 0.1, c1, x + pad - 0.1, c2, 0.17, 0.36)
+        self.rect("met1", x - pad, c1 - 0.03, x + pad, c2 + 0.03)
+        return (c1 + c2) / 2
+
     def mos(self, x, y, w, l, kind, lvt=False):
         """Draw one transistor from its diffusion's lower left corner; return its pins' x and y.
 
@@ -206,16 +219,9 @@ class Drawing:
         if lvt:
             self.rect("lvtn", g1 - 0.18, y - 0.18, g2 + 0.18, y + w + 0.18)
 
-        # contact the gate 0.25 um clear of the diffusion for the pfet's licon.9, widened for short gates
-        c1, c2 = y + w + 0.25, y + w + 0.42
+        # contact the gate, widened for short gates
         gate = (g1 + g2) / 2
-        pad = max(l, 0.37) / 2
-        self.rect("poly", gate - pad, c1 - 0.08, gate + pad, c2 + 0.08)
-        self.cuts("licon", gate - pad + 0.1, c1, gate + pad - 0.1, c2, 0.17, 0.34)
-        self.rect("npc", gate - pad, c1 - 0.1, gate + pad, c2 + 0.1)
-        self.rect("li", gate - pad, c1, gate + pad, c2)
-        self.cuts("mcon", gate - pad + 0.1, c1, gate + pad - 0.1, c2, 0.17, 0.36)
-        self.rect("met1", gate - pad, c1 - 0.03, gate + pad, c2 + 0.03)
+        y_gate = self.gate_contact(gate, y + w, max(l, 0.37) / 2)
 
         # contact the source and drain strips
         count = int((w - 0.12 - 0.17) / 0.34) + 1
@@ -227,15 +233,15 @@ class Drawing:
             self.rect("li", c - 0.085, low, c + 0.085, high)
             self.cuts("mcon", c - 0.085, low + 0.06, c + 0.085, high - 0.06, 0.17, 0.36)
             self.rect("met1", c - 0.115, low, c + 0.115, high)
-        return (x + 0.145, gate, g2 + 0.145), (low, (c1 + c2) / 2)
+        return (x + 0.145, gate, g2 + 0.145), (low, y_gate)
 
     def mos_row(self, x, y, islands, kind, gap=1.0, lvt=False):
-        """Place islands (w, l, left net, gate net, right net) left to right, bottom aligned.
+        """Place islands (w, l, left net, gate net, right net[, lvt]) left to right, bottom aligned.
 
         Returns the strip pins, the gate pins and the middle of each gap."""
         bottom, top_side, gaps = [], [], []
-        for w, l, left, gate, right in islands:
-            (xl, xg, xr), (y_sd, y_gate) = self.mos(x, y, w, l, kind, lvt)
+        for w, l, left, gate, right, *flag in islands:
+            (xl, xg, xr), (y_sd, y_gate) = self.mos(x, y, w, l, kind, flag[0] if flag else lvt)
             bottom += [(left, xl, y_sd + 0.2, 0.23), (right, xr, y_sd + 0.2, 0.23)]
             top_side.append((gate, xg, y_gate, 0.4))
             x += 0.58 + l + gap
