@@ -16,21 +16,21 @@ LOCAL = {"sink", "sink_mid", "ntap", "det_tail", "det_switch", "ptap", "drop_mid
 
 # The driver's supplies run on their own risers, which meet the block's VSS and VDD only at the pins. A blank
 # column either side of filtered and rail_low keeps their coupling low, since it adds to the release time.
-COLUMNS = ["filtered", None, "rail_low", None, "VSS", "driver_VSS", "VDD", "driver_VDD", "timer_top", "timer_ref",
-           "ad", "bd", "a", "b", "ok", "hold", "hold_n", "released", "bad", "RESET_N", "det_ref", "det_bias",
-           "det_out", "det_mir", "det_high", "steady", "nbias"]
+COLUMNS = ["filtered", None, "rail_low", None, "det_out", "det_mir", "det_high", "steady", "VSS", "driver_VSS", "VDD",
+           "driver_VDD", "timer_top", "timer_ref", "ad", "bd", "a", "b", "ok", "hold", "hold_n", "released", "bad",
+           "RESET_N", "det_ref", "det_bias", "nbias"]
 
 # list the transistor rows: w, l, left strip, gate, right strip, lvt
 TIMER_ROW = [
     (0.42, 0.5, "VSS", "hold", "hold_n", True),
     (0.5, 0.5, "VSS", "hold", "released", True),
     (0.42, 0.5, "VSS", "released", "det_bias", False),
-    (0.42, 0.5, "VSS", "released", "det_high", False),
-    (0.42, 0.15, "VSS", "det_high", "steady", False),
     (1, 0.15, "VSS", "released", "bad", False),
     (2, 20, "VSS", "timer_ref", "timer_ref", True),
     (0.84, 20, "VSS", "timer_ref", "sink_mid", True),
     (0.84, 20, "sink_mid", "timer_ref", "sink", True),
+    (0.42, 0.5, "VSS", "released", "det_high", False),
+    (0.42, 0.15, "VSS", "det_high", "steady", False),
     (0.42, 1, "VSS", "released", "sink", False),
     (0.5, 0.5, "sink", "ok", "rail_low", False),
     (4, 0.5, "VSS", "filtered", "ntap", False),
@@ -47,13 +47,16 @@ B_BACK = (30, 2, "det_mir", "bd", "det_tail", True)
 DUMMY = (30, 2, "VSS", "VSS", "VSS", True)
 TAIL = (20, 2, "VSS", "det_bias", "det_tail", True)
 TAIL_BACK = (20, 2, "det_tail", "det_bias", "VSS", True)
-DETECTOR_ROW = [DUMMY, A, B, B_BACK, A_BACK, DUMMY, TAIL, TAIL_BACK,
-                (2, 2, "VSS", "det_bias", "det_bias", True),
-                (4, 2, "VSS", "det_bias", "det_high", True),
-                (4, 4, "VSS", "nbias", "det_switch", True),
-                (0.42, 0.5, "det_switch", "bad", "det_ref", False)]
+DETECTOR_ROW = [(0.42, 0.5, "det_ref", "bad", "det_switch", False),
+                (4, 4, "det_switch", "nbias", "VSS", True),
+                (2, 2, "det_bias", "det_bias", "VSS", True),
+                (4, 2, "det_high", "det_bias", "VSS", True),
+                TAIL_BACK, TAIL, DUMMY, A, B, B_BACK, A_BACK, DUMMY]
 
 PFET_ROW = [
+    (0.42, 0.5, "VDD", "hold", "hold_n", False),
+    (2, 0.35, "VDD", "released", "bad", False),
+    (1, 0.5, "VDD", "released", "timer_top", False),
     (2, 2, "VDD", "det_ref", "det_ref", True),
     (4, 2, "VDD", "det_ref", "det_bias", True),
     (6, 6, "VDD", "det_mir", "det_mir", True),
@@ -61,9 +64,6 @@ PFET_ROW = [
     (1.2, 6, "VDD", "det_out", "det_high", True),
     (0.42, 0.15, "VDD", "bad", "det_out", False),
     (0.84, 0.15, "VDD", "det_high", "steady", False),
-    (0.42, 0.5, "VDD", "hold", "hold_n", False),
-    (2, 0.35, "VDD", "released", "bad", False),
-    (1, 0.5, "VDD", "released", "timer_top", False),
     (0.42, 0.35, "VDD", "steady", "drop_mid", False),
     (0.42, 0.35, "drop_mid", "RESET_N", "filtered", False),
     (1, 1, "VDD", "hold_n", "filtered", True),
