@@ -81,7 +81,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit 1e97710 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+commit 5d44cc3 (build/signoff/boora, values.csv and table.md), unless the Source column names another
 bench of the same run or a record. Every block is simulated as its drawn layout extracted with its
 capacitance (shown as "extracted"), and the wires between the blocks are not drawn yet. Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
 sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with them) and over -40, 0,
@@ -129,16 +129,16 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted
    * - Hysteresis
      - codes 0000, 1000 and 0111
-     - 24.9
-     - 29.5
-     - 34.0
+     - 25.0
+     - 29.3
+     - 34.1
      - mV
      - extracted
    * - Trim step
      - least-squares slope over the 16 codes at 27 C
      - 7.99
      - 8.01
-     - 8.04
+     - 8.05
      - mV
      - extracted (trim bench)
    * - Trim range
@@ -192,7 +192,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 10.4
+     - 10.7
      -
      -
      - mV
@@ -214,9 +214,9 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
    * - Release time
      - 100 ns step from 1.5 V to the corner supply, to RESET_N rising; every corner, and 30 samples
        at slow_cold and fs_hot
-     - 3.90
-     - 5.49
-     - 8.54
+     - 3.91
+     - 5.42
+     - 8.29
      - us
      - extracted (release bench)
    * - Release time, sigma over mean of mismatch
@@ -229,23 +229,23 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
    * - Release on a rail with ripple, from the rail first passing 1.70 V
      - 20 us power-up to a rail of 1.71 V to 1.71 V + pp, 100 and 200 mV at 0.3, 1 and 3 MHz;
        and 100 mV at 1 MHz in 30 samples at slow_cold and sf_cold
-     - 1.92
+     - 1.86
      -
-     - 7.73
+     - 7.41
      - us
      - extracted (ripple bench)
    * - Supply current during reset
      - rail held at 1.5 V, RESET_N low, every corner; and 30 samples at slow_cold and fs_hot
-     - 18.3
+     - 20.5
      - 24.9
-     - 27.6
+     - 28.2
      - uA
      - extracted (release bench)
    * - RESET_N from 0.8 V to the rising trip
      - 10 us and 1 ms ramps, and 5 us ramps at fs_hot and slow_cold, every mismatch sample
      -
      -
-     - 27
+     - 25
      - mV
      - extracted
    * - Hold above the lowest valid supply
@@ -257,7 +257,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted (valid bench)
    * - Hold above the lowest valid supply, mismatch
      - every sample at -40, 27 and 105 C
-     - 125.1
+     - 125.0
      -
      -
      - mV
@@ -294,7 +294,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - -40, 0, 27, 65 and 105 C at every corner
      -
      -
-     - 1.29
+     - 1.35
      - mV
      - model bench
 
@@ -307,8 +307,8 @@ only above 1.70 V and ended high in all 180 runs. On a rail of 1.71 V to 1.91 V 
 3 MHz it rose exactly once and never fell again, at every corner and in every mismatch sample run.
 The release time at tt, 27 C and the figures of the other corners without mismatch are those of
 ``signoff sim signoff/boora.toml release --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
-on commit 1e97710: 5.49 us at tt, 8.12 us at slow_cold, 3.90 us at fast_hot, 7.54 us at sf_cold and
-4.51 us at fs_hot, with 24.9, 23.7, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
+on commit 5d44cc3: 5.42 us at tt, 8.14 us at slow_cold, 3.91 us at fast_hot, 7.55 us at sf_cold and
+4.49 us at fs_hot, with 24.9, 23.7, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
 timer's reference draw no current once RESET_N is high. The hold asserts between 0.65 V (fs, 105 C) and
 1.36 V (sf, -40 C) in the valid runs.
 
@@ -349,7 +349,7 @@ Trim
 TRIM is a two's-complement code with TRIM3 as the sign bit. Each code moves the falling trip by about
 8 mV. Each bit switches a segment at the top of the divider and a matching one at its bottom, so the
 divider's source resistance stays at 91.1 to 91.4 kohm over the codes and every code drifts by about
-the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.8 mV of that at code
+the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.9 mV of that at code
 0000. The falling trips below are those
 of the trim bench at tt and 27 C in the run above (extracted). At the other corners each code
 lies within 4 mV of these values. To trim a part, measure its falling trip at 27 C with TRIM at
@@ -365,28 +365,28 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - Shift (mV)
    * - 1000
      - -8
-     - 1.5352
-     - -64.8
+     - 1.5353
+     - -64.7
    * - 1001
      - -7
-     - 1.5424
-     - -57.6
+     - 1.5423
+     - -57.7
    * - 1010
      - -6
      - 1.5501
      - -49.9
    * - 1011
      - -5
-     - 1.5577
-     - -42.3
+     - 1.5576
+     - -42.4
    * - 1100
      - -4
      - 1.5664
      - -33.6
    * - 1101
      - -3
-     - 1.5745
-     - -25.5
+     - 1.5746
+     - -25.4
    * - 1110
      - -2
      - 1.5834
@@ -421,8 +421,8 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - +38.3
    * - 0110
      - 6
-     - 1.6467
-     - +46.7
+     - 1.6468
+     - +46.8
    * - 0111
      - 7
      - 1.6550
@@ -626,7 +626,7 @@ plots predate the divider of commit f1cda24, whose trim bits also switch bottom 
 output block's dip detector and release timer, and the drawing of every block, so they show the trim
 steps, hysteresis and drift of the former divider on the schematics. The tables above are from the
 newer run. The layout picture is written by ``klayout -zz -r layout/plot.py`` from the GDS of commit
-1e97710 and shows, from left to right, the core, divider, bias, stage 2, hold and output.
+5d44cc3 and shows, from left to right, the core, divider, bias, stage 2, hold and output.
 
 .. image:: trip_temperature.png
    :alt: Falling and rising trip against temperature at every corner
@@ -654,7 +654,7 @@ at the release could pull the trip above the rail and start a reset loop. Every 
 VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch half on.
 Leave TRIM at 0000 in an untrimmed part.
 
-The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 18 to 28 uA while it holds
+The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 20 to 28 uA while it holds
 RESET_N low above about 1.5 V. It needs no reference, bias or enable.
 
 What was not verified
@@ -672,8 +672,9 @@ What was not verified
   dip detector and the resistor-set release timer, and not since.
 - Ripple was run at 0.3, 1 and 3 MHz and 100 and 200 mV on a 1.71 V floor, and in mismatch only at
   100 mV and 1 MHz at slow_cold and sf_cold. Ripple up to 10 MHz was run only in scratch decks, not kept.
-- A 100 ns dip that starts within about 12 ns of the end of the release time releases RESET_N below
-  1.56 V in 8 of 892 runs of ``make race-edge`` (recorded runs).
+- A 100 ns dip that starts within about 30 to 42 ns of the end of the release time releases RESET_N
+  below 1.56 V in 70 of 892 runs of ``make race-edge``, and a dip on a 1 or 3 us fall in 4 of 180
+  runs of ``make race-falls``, RESET_N falling again and ending high in each (recorded runs).
 - Supply ramps were run from 0 V to the corner supply in 1 us to 1 ms, and falls in 100 ns to 3 us.
   Slower or faster rails were run on the model only, and on the transistors at three rates.
 - The TRIM inputs were driven only at the rails, through 1 kohm.

@@ -371,3 +371,15 @@ clean together. The planted hysteresis fault was caught at four corners, but at 
 faulty monitor tripped 7 mV above the placing run, inside the 5 mV guard at the top of the trip bench's
 slow fall, and the bench gave no figure, which does not count as a failing row. The trip bench now
 reads such a trip again on a fast fall from 100 mV above the placed trip.
+
+Detector slowed by its wiring
+-----------------------------
+
+With every block extracted, ``make race-edge`` found 97 of 892 dips near the end of the release time
+released below 1.56 V, against 8 of 892 with the blocks other than the core from their schematics,
+and ``make race-falls`` 4 of 180 against none. The output block's rows ran their nets to a column of
+risers at the right edge, so the detector's pair, mirror and threshold stage, placed at the far ends
+of their rows, carried 45 to 80 fF on det_out, det_mir, det_high and steady against the 1 to 2 fF
+that the schematic had estimated, and the detector decided later. Placing those devices next to the
+risers took the nodes to 27 to 56 fF and the misses to 70 of 892 and 4 of 180. Both stand in
+signoff/pending. A compact detector is the fix still to be drawn.

@@ -166,8 +166,8 @@ Schematic against extracted monitor
 -----------------------------------
 
 The clean-clone run of commit ad3b369 simulated the core extracted and the other blocks as
-schematics with estimated wire loads; that of commit 1e97710 simulates every block extracted. The
-rows that moved most, worst cases of each run:
+schematics with estimated wire loads; those of commits 1e97710 and 5d44cc3 simulate every block
+extracted. The rows that moved most, worst cases of each run (5d44cc3 where the two differ):
 
 .. list-table::
    :header-rows: 1
@@ -193,22 +193,22 @@ rows that moved most, worst cases of each run:
        (output)
    * - por_hold_fast, 1 us ramps
      - 0.04 mV
-     - 31 mV
+     - 31 mV (1e97710), 29 mV
      - not run down; the extracted output block couples RESET_N to bad (9.1 fF) and det_ref
        (7.3 fF), which rise with the rail while xnh is still weak, and a 2 x 2 um XCdetect read
        29 mV, so the hold's capacitor is not the cause
    * - release time at tt (release bench, nominal)
      - 4.92 us
-     - 5.49 us
+     - 5.49 us (1e97710), 5.42 us
      - the output block's wiring; its own configuration read 4.89 us on the schematic and 5.44 us
        extracted before the filter capacitors were trimmed, and rail_low carries 23 fF
    * - ripple_release_mismatch, slowest
      - 7.11 us
-     - 7.73 us
+     - 7.73 us (1e97710), 7.32 us
      - the longer release time
    * - trip_fall_mismatch, low end
      - 1.5684 V
-     - 1.5654 V
+     - 1.5653 V
      - resampled mismatch of the drawn fingers and folds
    * - hold_margin, worst
      - 185.4 mV
@@ -216,7 +216,7 @@ rows that moved most, worst cases of each run:
      - none of note; the folded strings keep their resistance
 
 The falling trip over the corners (1.5922 to 1.6035 V against 1.5920 to 1.6034 V), the quiescent
-current (8.214 against 8.215 uA) and the model's trip error (1.20 against 1.29 mV) hardly moved.
+current (8.214 against 8.215 uA) and the model's trip error (1.20 against 1.35 mV) hardly moved.
 
 Model fit
 ---------
@@ -419,7 +419,10 @@ The cost was then cut at these causes, and by bench steps that ran slower than t
 ``make signoff`` then took 19 min 49 s and 150.4 CPU-minutes (KLU, the divider's and the tail's
 fingers and the trip bench's rising run), and 19 min 14 s and 145.1 CPU-minutes in a working copy of
 commit c734b46 (the rest but the model fit's step). Both ended SIGNOFF PASS on every configuration.
-The clean-clone run of the CI time table below is the sign-off of record.
+The clean-clone runs of the CI time table below are the sign-offs of record. The last two differ
+by 5.1 CPU-minutes, of which the reordered detector row can account for little, so the budget of 150
+CPU-minutes is met with a margin of only a few percent. The next cuts would be at the same causes:
+the coupling capacitance of the long channel tracks, and the MOS instances of fingers and dummies.
 
 Release race
 ------------
@@ -478,6 +481,16 @@ threshold would have to sit nearer 1.71 V, where ripple on a rail inside the ope
 and the peak memory that caught these dips held RESET_N low for good on such rails. The misses stand in
 ``signoff/pending`` as out of reach, with the second attempt's 1 of 892 as the best figure.
 
+On the extracted monitor the window is wider. The extraction put 45 to 80 fF of wiring on each of
+the detector's internal nodes (det_out, det_mir, det_high and steady), where the schematic had
+estimated 1 to 2 fF, and the detector decides later. ``make race-edge`` on the layout of
+commit 1e97710 found 97 of 892 runs below 1.56 V (18 at slow_cold and -40 C, 22 at slow_cold and 105 C, 22 at sf_cold and
+-40 C, 35 at sf_cold and 105 C), lowest 1.4999 V. Commit 87951b1 placed the pair, the mirror and
+the threshold devices next to their risers, which took those nodes to 27 to 56 fF, and found 70 of
+892 (15, 17, 17 and 21), lowest 1.4999 V, in windows of about 30 to 42 ns. RESET_N fell again and
+ended high in every run. A compact detector, drawn with the pair, mirror and threshold stage side by
+side, is the next step.
+
 Dips on slower falls during the release time
 --------------------------------------------
 
@@ -490,8 +503,14 @@ time ended before the comparator had responded. With the 1 pF memory of commit c
 1 us fall was met (lowest release 1.640 V, during the fall and before the dip), and one 3 us fall
 released at 1.554 V (sf_cold, -40 C, dip 5 us after 1.70 V). With the level detector of commit
 ad3b369 (the third attempt) no run released below 1.56 V: the lowest release was 1.578 V (tt, -40 C,
-a 1 us fall 4 us after 1.70 V), during the fall, and RESET_N ended high in every run. The open item
-is closed.
+a 1 us fall 4 us after 1.70 V), during the fall, and RESET_N ended high in every run, and the open
+item was closed.
+
+With every block extracted the detector decides later, and the item is open again. On the layout of commit
+1e97710 4 of 180 runs released below 1.56 V (lowest 1.5073 V at tt, 105 C, a 1 us fall 4 us after
+1.70 V), and on commit 87951b1, with the detector's devices placed next to their risers, 4 of 180
+(lowest 1.5075 V, the same case, then 1.5103 V at fs_hot, -40 C, 1.5146 V at sf_cold, -40 C and
+1.5523 V at tt, -40 C on a 3 us fall). RESET_N fell again and ended high in every run.
 
 Rippling rail
 -------------
@@ -631,6 +650,11 @@ record above, so the same work reads differently on different machines of the ki
    * - 1e97710 (the model fit's divider in 75 mV steps)
      - 19 min 13 s
      - 142.7 CPU-minutes (140.3 user, 2.4 sys)
+     - SIGNOFF PASS on all seven configurations
+   * - 5d44cc3 (the detector's devices next to their risers; GDS of the other blocks equal to
+       those of 1e97710)
+     - 19 min 45 s
+     - 147.8 CPU-minutes (145.4 user, 2.4 sys)
      - SIGNOFF PASS on all seven configurations
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of

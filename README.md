@@ -51,12 +51,13 @@ rising trip. Its inputs are low-pass filtered and its b input is led from the ra
 rail's own level at every frequency. Regulator ripple on a rail that stays above 1.71 V therefore
 never reads as a dip, and a fast fall is seen as it arrives. The release time is set by a resistor
 reference and a strong-inversion mirror, and spreads by a few percent over mismatch. During reset
-the monitor draws 18 to 28 uA (datasheet), and after the release the detector and the timer's
+the monitor draws 20 to 28 uA (datasheet), and after the release the detector and the timer's
 reference draw no current, so dips are left to the comparator and the deglitch filter as before.
-A 100 ns dip that starts within about 12 ns of the end of the release time can still release
+A 100 ns dip that starts within about 30 to 42 ns of the end of the release time can still release
 RESET_N during the fall, which the comparator asserts again within its response time. These cases
-are recorded by `make race-edge` and `make race-falls` (8 of 892 and 0 of 180 runs below 1.56 V), and
-the misses stand in `signoff/pending` with their figures.
+are recorded by `make race-edge` and `make race-falls` (70 of 892 and 4 of 180 runs below 1.56 V on
+the extracted monitor, 8 of 892 and 0 of 180 while only the core was extracted), and the misses stand
+in `signoff/pending` with their figures.
 
 ## Ports
 
@@ -108,65 +109,65 @@ written by `klayout -zz -r layout/plot.py` from the GDS files.
 ## Results
 
 The table below is copied from `build/signoff/boora/spec/table.md` of `signoff run signoff/boora.toml`
-in `.ci/run` on a clean clone of commit 1e97710 with an empty HOME, which ended SIGNOFF PASS on every
+in `.ci/run` on a clean clone of commit 5d44cc3 with an empty HOME, which ended SIGNOFF PASS on every
 configuration. Every block is simulated as its drawn layout extracted by Magic with its
 capacitance, and so is the benches' load, the kit's sky130_fd_sc_hd__buf_4. The Where column names
 the corner, temperature and other conditions of the worst case. The model row compares the
 Verilog-A model, fitted from the blocks, with the transistors. The stretch rows are met. Both planted
-circuit faults were caught in the same run. `signoff/pending` holds one open item of the project's
-own, a dip that arrives within a few nanoseconds of the end of the release time (see Release), which
-no row of the sign-off judges.
+circuit faults were caught in the same run. `signoff/pending` holds two open items of the project's
+own, dips that arrive near the end of the release time (see Release), which no row of the sign-off
+judges.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Falling trip, untrimmed, every corner and temperature | at least 1.54, at most 1.66 | 1.592 | V | fast_hot temp=-40 | 1.592 | 1.6034 | met |
-| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.5654 | V | fast_hot temp=105, 3sigma of 30 samples | 1.5654 | 1.6316 | met |
-| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.5897 | mV | sf_cold | 9.1089 | 9.5897 | met |
-| Trimmed window of +/-10 mV | at most 10 | 9.5897 | mV | sf_cold | 9.1089 | 9.5897 | met (stretch) |
-| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.873 | mV | fs_hot temp=-40 trim=8 | 24.873 | 33.974 | met |
+| Falling trip, untrimmed, mean +/- 3 sample sigma of mismatch | at least 1.54, at most 1.66 | 1.5653 | V | fast_hot temp=105, 3sigma of 30 samples | 1.5653 | 1.6317 | met |
+| Falling trip after one 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.5905 | mV | sf_cold | 9.0797 | 9.5905 | met |
+| Trimmed window of +/-10 mV | at most 10 | 9.5905 | mV | sf_cold | 9.0797 | 9.5905 | met (stretch) |
+| Hysteresis, rising minus falling trip, untrimmed and at both end codes | at least 20, at most 40 | 24.98 | mV | fast_hot temp=-40 trim=8 | 24.98 | 34.114 | met |
 | Rising trip stays below the 1.71 V operating minimum | at most 1.71 | 1.6337 | V | slow_cold temp=65 | 1.6194 | 1.6337 | met |
-| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6622 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5938 | 1.6622 | met |
-| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00020179 | V | sf_cold ramp=1m temp=27 | 2.779e-06 | 0.00020179 | met |
-| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00022391 | V | slow_cold ramp=1m sample 25 | 3.7813e-07 | 0.00022391 | met |
-| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0808 | us | slow_cold temp=-40 | 0.70357 | 1.0808 | met |
-| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | tt temp=27 | 1.4999 | 1.5 | met (stretch) |
+| Rising trip, mean + 3 sample sigma of mismatch | at most 1.71 | 1.6617 | V | slow_cold temp=27, 3sigma of 30 samples | 1.5967 | 1.6617 | met |
+| Highest RESET_N while the supply ramps from 0.8 V to the rising trip | at most 0.2 | 0.00015355 | V | slow_cold ramp=1m temp=105 | 2.31e-06 | 0.00015355 | met |
+| Highest RESET_N from 0.8 V to the rising trip, in every mismatch sample | at most 0.2 | 0.00019347 | V | sf_cold ramp=1m sample 13 | 1.7341e-06 | 0.00019347 | met |
+| Reset after a 100 ns step from 1.8 V to 1.5 V | at most 2 | 1.0811 | us | slow_cold temp=-40 | 0.7043 | 1.0811 | met |
+| Lowest RESET_N during a 50 ns dip from 1.8 V to 1.5 V | at least 0.9 | 1.4999 | V | fs_hot temp=27 | 1.4999 | 1.5 | met (stretch) |
 | Quiescent current at 1.8 V, typical | at most 10 | 8.2152 | uA | tt | 8.2152 | 8.2152 | met |
 | Power-up, brown-out, recovery and power-down sequence, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met |
 | Power-up, brown-out, recovery and power-down sequence, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met |
-| Model falling trip against the transistors | at most 5 | 1.29 | mV | sf_cold | 0.936 | 1.29 | met |
+| Model falling trip against the transistors | at most 5 | 1.35 | mV | sf_cold | 0.955 | 1.35 | met |
 | RESET_N rises exactly once on a power-up ramp from 0.8 V | at least 1, at most 1 | 1 |  | tt ramp=1u temp=-40 | 1 | 1 | met |
 | RESET_N rises exactly once on a power-up ramp, in every mismatch sample | at least 1, at most 1 | 1 |  | tt ramp=10u sample 1 | 1 | 1 | met |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp | at most 0 | 0 |  | tt ramp=1u temp=-40 | 0 | 0 | met |
 | RESET_N never falls after the rail passes 0.8 V on a power-up ramp, in every mismatch sample | at most 0 | 0 |  | tt ramp=10u sample 1 | 0 | 0 | met |
 | RESET_N high at the end of a power-up ramp to the corner supply | at least 1.6 | 1.71 | V | sf_cold ramp=3u temp=105 | 1.71 | 1.98 | met |
-| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 1 | 1.71 | 1.98 | met |
-| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 0.031002 | V | slow_cold ramp=1u temp=-40 | 4.4216e-05 | 0.031002 | met |
-| Highest RESET_N from 0.8 V to the rising trip on a 5 us power-up ramp, in every mismatch sample | at most 0.2 | 0.02715 | V | slow_cold ramp=5u sample 13 | 5.677e-05 | 0.02715 | met |
-| Supply at the RESET_N release above the static rising trip | at least 0 | 10.38 | mV | fs_hot ramp=1m temp=27 | 10.38 | 360.56 | met |
+| RESET_N high at the end of a power-up ramp, in every mismatch sample | at least 1.6 | 1.71 | V | slow_cold ramp=10u sample 3 | 1.71 | 1.98 | met |
+| Highest RESET_N from 0.8 V to the rising trip on 1, 3 and 5 us power-up ramps | at most 0.2 | 0.028559 | V | slow_cold ramp=1u temp=-40 | 4.9259e-05 | 0.028559 | met |
+| Highest RESET_N from 0.8 V to the rising trip on a 5 us power-up ramp, in every mismatch sample | at most 0.2 | 0.025038 | V | slow_cold ramp=5u sample 14 | 6.3435e-05 | 0.025038 | met |
+| Supply at the RESET_N release above the static rising trip | at least 0 | 10.674 | mV | fast_hot ramp=1m temp=27 | 10.674 | 360.61 | met |
 | No release on a 3 us power-up ramp that stops at 1.5 V | at most 0 | 0 |  | tt ramp=3u stop=1.5 temp=-40 | 0 | 0 | met |
-| RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.8612e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.1165e-10 | 5.8612e-09 | met |
+| RESET_N low at the end of a 3 us power-up ramp that stops at 1.5 V | at most 0.2 | 5.862e-09 | V | fs_hot ramp=3u stop=1.5 temp=105 | 5.1258e-10 | 5.862e-09 | met |
 | Hold release and assertion above the lowest supply at which csn decides correctly, the smaller of the falling and rising sweeps | at least 100 | 184.7 | mV | sf_cold temp=105 | 184.7 | 310.45 | met |
-| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 125.07 | mV | sf_cold temp=105 sample 21 | 125.07 | 563.93 | met |
+| Hold release and assertion above the lowest valid supply, in every mismatch sample | at least 100 | 125.05 | mV | sf_cold temp=105 sample 21 | 125.05 | 563.92 | met |
 | Hold block alone asserted within 1.5 us of the rail passing V_hold, on 0.1 to 3 us falls to 0.1 and 0.4 V below it | at most 1.5 | 1.2529 | us | fs_hot depth=0.4 edge=3u temp=-40 | 0 | 1.2529 | met |
 | RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 1.5 V | at least 50 | 58.919 | us | slow_cold temp=-40 | 58.919 | 59.296 | met |
-| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 1.0161 | us | fs_hot low=1.0 temp=-40 | 0.08897 | 1.0161 | met |
-| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 58.984 | us | fs_hot low=1.0 temp=-40 | 58.984 | 59.911 | met |
-| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 1.4383 | us | slow_cold edge=1u low=0.8 temp=-40 | 0.4687 | 1.4383 | met |
-| RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.859 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.859 | 59.128 | met |
+| Reset after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at most 2 | 1.0181 | us | fs_hot low=1.0 temp=-40 | 0.08918 | 1.0181 | met |
+| RESET_N stays below 0.2 V after a 100 ns step from 1.8 V to 0.8 to 1.45 V | at least 50 | 58.982 | us | fs_hot low=1.0 temp=-40 | 58.982 | 59.911 | met |
+| Reset within 2 us of the rail passing 1.54 V on 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at most 2 | 1.4394 | us | slow_cold edge=1u low=0.8 temp=-40 | 0.46888 | 1.4394 | met |
+| RESET_N stays below 0.2 V after 1 and 3 us falls to 0.8, 1.0 and 1.2 V | at least 50 | 57.858 | us | slow_cold edge=3u low=1.2 temp=-40 | 57.858 | 59.124 | met |
 | RESET_N rises exactly once after a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met |
 | RESET_N falls exactly once from the start of a dip to 0.8, 1.0 or 1.2 V for 0.3, 2 or 10 us | at least 1, at most 1 | 1 |  | tt dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met |
-| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | slow_cold dwell=0.3u low=0.8 temp=105 | 1.71 | 1.98 | met |
+| RESET_N high at the end of a run after a dip and a return to the corner supply | at least 1.6 | 1.71 | V | slow_cold dwell=0.3u low=1.0 temp=27 | 1.71 | 1.98 | met |
 | Lowest supply at a release after a dip | at least 1.56 | 1.7099 | V | slow_cold dwell=0.3u low=1.0 temp=105 | 1.7099 | 1.98 | met |
 | No release after a dip that returns to 1.55 V or 1.615 V, below the rising trip | at most 0 | 0 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 0 | 0 | met |
 | RESET_N falls exactly once on a dip that returns to 1.55 V or 1.615 V | at least 1, at most 1 | 1 |  | tt back=1.55 dwell=0.3u low=0.8 temp=-40 | 1 | 1 | met |
-| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 3.4844e-06 | V | sf_cold back=1.55 dwell=0.3u low=1.2 temp=27 | -4.6802e-06 | 3.4844e-06 | met |
-| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=1u dwell=1.5u temp=105 | 1.7099 | 1.9799 | met |
-| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | sf_cold after=1u dwell=1.5u temp=105 | 1.71 | 1.98 | met |
-| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, on a 20 us power-up to a rail of 1.71 V to 1.71 V + pp with pp of ripple at 0.3 to 3 MHz | at most 15 | 7.3935 | us | slow_cold freq=3meg pp=0.2 temp=105 | 1.9223 | 7.3935 | met |
-| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, with 100 mV of 1 MHz ripple, in every mismatch sample | at most 15 | 7.7294 | us | slow_cold freq=1meg pp=0.1 sample 20 | 6.0686 | 7.7294 | met |
-| Release time after a step from 1.5 V to the corner supply, sigma over mean of the mismatch samples | at most 0.05 | 0.03002 |  | fs_hot, sigma/mean of 30 samples | 0.01853 | 0.03002 | met |
+| RESET_N low at the end of a run after a dip that returns to 1.55 V or 1.615 V | at most 0.2 | 7.0192e-06 | V | fast_hot back=1.615 dwell=0.3u low=1.2 temp=-40 | -4.2335e-06 | 7.0192e-06 | met |
+| Lowest supply at a release, on a 20 us power-up with a 100 ns fall to 1.5 V held 0.5 to 3 us, 1 to 6 us after the rail passes 1.70 V | at least 1.56 | 1.7099 | V | slow_cold after=1u dwell=0.5u temp=105 | 1.7099 | 1.9799 | met |
+| RESET_N high at the end of a power-up with a dip during the release time | at least 1.6 | 1.71 | V | sf_cold after=1u dwell=3u temp=105 | 1.71 | 1.98 | met |
+| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, on a 20 us power-up to a rail of 1.71 V to 1.71 V + pp with pp of ripple at 0.3 to 3 MHz | at most 15 | 7.4083 | us | slow_cold freq=3meg pp=0.2 temp=-40 | 1.8616 | 7.4083 | met |
+| RESET_N rises exactly once, within 15 us of the rail first passing 1.70 V, and never falls, with 100 mV of 1 MHz ripple, in every mismatch sample | at most 15 | 7.3203 | us | slow_cold freq=1meg pp=0.1 sample 5 | 6.051 | 7.3203 | met |
+| Release time after a step from 1.5 V to the corner supply, sigma over mean of the mismatch samples | at most 0.05 | 0.030088 |  | fs_hot, sigma/mean of 30 samples | 0.011404 | 0.030088 | met |
 | Quiescent current at the corner supply, every corner and temperature | at most 12 | 11.224 | uA | fs_hot temp=105 | 6.6176 | 11.224 | met |
-| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8333 | mV | fs_hot sample 10 | 2.6805 | 9.8333 | met |
+| Falling trip of a mismatch sample after its own 27 C trim, worst error from 1.60 V over -40 to 105 C | at most 20 | 9.8375 | mV | fs_hot sample 10 | 2.7315 | 9.8375 | met |
 | Emitter ratio implied by the PTAT slope of the core's PNPs at the balance of the branches, -40 to 105 C | at least 11.9, at most 12.95 | 12.474 |  | fast_hot | 12.419 | 12.474 | met |
 
 Each block's own configuration, in the same run, passes DRC (KLayout and Magic), LVS (netgen) and
@@ -181,19 +182,19 @@ layout fault.
 | Response to a supply step through the trip, on the monitor with its drawn and extracted bias | at most 2 | 0.77519 | us | slow_cold temp=-40 | 0.47771 | 0.77519 | met |
 | Response to a supply step through the trip, on the monitor with its drawn and extracted second stage | at most 2 | 0.88155 | us | slow_cold temp=-40 | 0.54777 | 0.88155 | met |
 | Hold release and assertion above the lowest valid supply, on the monitor with its drawn and extracted hold | at least 100 | 190.13 | mV | fast_hot temp=27 | 190.13 | 318.5 | met |
-| Reset after a 100 ns step from 1.8 V to 1.5 V, on the monitor with its drawn and extracted output | at most 2 | 0.81937 | us | slow_cold temp=-40 | 0.5009 | 0.81937 | met |
+| Reset after a 100 ns step from 1.8 V to 1.5 V, on the monitor with its drawn and extracted output | at most 2 | 0.81952 | us | slow_cold temp=-40 | 0.50201 | 0.81952 | met |
 
 Drawing the blocks moved these figures most. The schematic column is the clean-clone run of commit
 ad3b369, with the core extracted and the other blocks as schematics with estimated wire loads, and
 the extracted column the run above.
 
-| Row | Schematic (ad3b369) | Extracted (1e97710) | Unit |
+| Row | Schematic (ad3b369) | Extracted (5d44cc3) | Unit |
 |---|---|---|---|
 | trip_fall, five corners, -40 to 105 C | 1.5922 to 1.6035 | 1.5920 to 1.6034 | V |
-| trip_fall_mismatch, mean +/- 3 sigma | 1.5684 to 1.6323 | 1.5654 to 1.6316 | V |
+| trip_fall_mismatch, mean +/- 3 sigma | 1.5684 to 1.6323 | 1.5653 to 1.6317 | V |
 | response, 100 ns step to 1.5 V | 0.606 to 0.954 | 0.704 to 1.081 | us |
 | hold_margin, worst | 185.4 | 184.7 | mV |
-| ripple_release, release from 1.70 V | 1.57 to 7.02 | 1.92 to 7.39 | us |
+| ripple_release, release from 1.70 V | 1.57 to 7.02 | 1.86 to 7.41 | us |
 | quiescent, tt, 1.8 V | 8.214 | 8.215 | uA |
 
 The response is slower by the extracted capacitance of the blocks together. The hold block alone
@@ -220,8 +221,10 @@ in `signoff/`, then the open items):
 
     make test
 
-`.ci/run` took 19 min 13 s on 8 cores and 142.7 CPU-minutes (user plus sys) in the run above, most of it in
-the mismatch samples of the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
+`.ci/run` took 19 min 45 s on 8 cores and 147.8 CPU-minutes (user plus sys) in the run above, within
+the 150 CPU-minutes that CI may take but with little to spare (142.7 CPU-minutes in the clean-clone
+run of commit 1e97710, whose output block differs only in the order of the detector's devices), most
+of it in the mismatch samples of the trip, power-on and valid benches. `make sim BENCH=step CORNER=slow_cold` runs one bench at one corner. Longer or
 narrower runs are kept outside the tests, and their last results are in doc/recorded_runs.rst:
 `make rate-check` repeats the trip bench at half the crossing rate, `make race-edge` sweeps the
 arrival of a dip across the end of the release time in 2 ns steps, `make race-falls` runs dips
