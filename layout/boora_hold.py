@@ -154,7 +154,7 @@ via1(x_plate, y_tie)
 x_strap = max(R_LEFT, N_LEFT) + 0.205
 rect("met1", x_strap - 0.175, B_TOP - 0.38, x_strap + 0.175, RR[1] + 0.38)
 if R_LEFT < N_LEFT:
-    d.licon_li(x_strap, RR[1] + 0.205)
+    d.mcon(x_strap, RR[1] + 0.205)
 
 # label the ports
 label("met1", "VSS", x_strap, (B_TOP + RR[1]) / 2)

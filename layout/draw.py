@@ -69,7 +69,7 @@ class Drawing:
         self.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
         self.rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
-    def licon_li(self, x, y):
+    def mcon(self, x, y):
         """Join li to met1 at one point."""
         self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.rect("li", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
