@@ -13,8 +13,8 @@ an RC deglitch with a release timer and a Schmitt trigger drives the output. Whi
 dip detector on the comparator's branch nodes restarts the release time whenever the rail is below a
 level about 15 mV under the rising trip, so a dip during the release time is not let through, and
 ripple on a rail that stays inside the operating range is not taken for a dip. A dip that starts
-within about 12 ns of the end of the release time can still release RESET_N during its fall, and the
-comparator then asserts it again (recorded runs, "Dips at the end of the release time").
+within about 30 to 42 ns of the end of the release time can still release RESET_N during its fall,
+and the comparator then asserts it again (recorded runs, "Dips at the end of the release time").
 
 Ports
 -----

@@ -35,12 +35,15 @@ comparator has read a good rail for a release time of a few microseconds. While 
 below V_hold, which lies between 0.65 V at fs_hot and 105 C and 1.36 V at sf_cold and -40 C in the valid runs
 of the Results section), stage 2 holds ok low and uv high, and the output block presets its filter node
 and Schmitt trigger to "rail low". A release therefore needs the comparator to switch actively at the
-rising trip, and RESET_N rises exactly once after every power-up and every brown-out, with the rail
-above the rising trip. A rail that returns inside the hysteresis band (for example to 1.615 V) is not
-released. The hold senses a pfet_01v8_lvt drop in series with an nfet_01v8 threshold, so it follows both
-device types, as the comparator's lowest valid supply does. Where V_hold lies below 0.8 V, the
-comparator is valid from about 0.4 V and keeps RESET_N low by itself. A fast-drop path asserts the hold
-at once on steps of about 1 V. On slower falls the hold block alone asserts within 1.5 us of the rail
+rising trip. RESET_N rises exactly once, with the rail above the rising trip, after every power-up
+and brown-out of the benches, except a dip that arrives at the end of the release time (below).
+Power-up ramps of a few milliseconds and a rail that stays a few millivolts above the rising trip
+still release RESET_N several times, because the output block's switching at the release couples
+onto the comparator's bias, and no bench of the sign-off runs those cases yet. A rail that returns
+inside the hysteresis band (for example to 1.615 V) is not released. The hold senses a pfet_01v8_lvt
+drop in series with an nfet_01v8 threshold, so it follows both device types, as the comparator's
+lowest valid supply does. Where V_hold lies below 0.8 V, the comparator is valid from about 0.4 V
+and keeps RESET_N low by itself. A fast-drop path asserts the hold at once on steps of about 1 V. On slower falls the hold block alone asserts within 1.5 us of the rail
 passing V_hold (the hold bench and the hold_assert row), and the comparator, which is valid down to
 V_hold with margin, asserts RESET_N first on falls that end above it.
 
