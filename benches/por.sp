@@ -5,8 +5,11 @@ BOORA power-on hold
 
 .param ramp = 10u
 .param stop = 0
+.param above = 0
+.param dwell = 50u
 .csparam ramp_time = {ramp}
-.csparam tstop = {1.2 * ramp + 50u}
+.csparam dwell_time = {dwell}
+.csparam above_v = {above}
 .param supply = {vdd}
 .param top = {stop > 0 ? stop : supply}
 .csparam top_v = {top}
@@ -65,8 +68,13 @@ if static_rise_v < $start + 0.005
 end
 set static_rise = "$&static_rise_v"
 
-* power-up ramp from 0 V to the corner supply, or to {stop} where it is set
+* power-up ramp from 0 V to the corner supply, or to {stop} or {above} the static rising trip where
+* either is set, held to the end of the run
+if above_v > 0
+  let top_v = static_rise_v + above_v
+end
 let ramp_end = ramp_time
+let tstop = 1.2 * ramp_time + dwell_time
 let hold_start = ramp_time + 1u
 let hold_mid = ramp_time + 2u
 let hold_end = ramp_time + 3u
@@ -74,11 +82,15 @@ alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&to
 * return to the project's tolerance and the plain trapezoidal rule for the power-up
 option reltol=1e-4 xmu=0.5
 
-* Bound the step only as the slow ramps require, at a 500th of the ramp and 0.2 us at least. The
-* step control alone resolves the fast ramps and, past the ramp, the release.
+* Bound the step at a 500th of the ramp, from 0.2 to 2 us. The step control alone resolves the fast
+* ramps and, past the ramp, the release. A 10 ms ramp bounded at 20 us released RESET_N once where
+* bounds of 0.5 to 5 us gave three or four releases.
 let tmax = ramp_time / 500
 if tmax < 0.2u
   let tmax = 0.2u
+end
+if tmax > 2u
+  let tmax = 2u
 end
 tran 10n $&tstop 0 $&tmax
 
