@@ -5,7 +5,7 @@ BENCH ?= function
 CORNER ?= tt
 
 .PHONY: all test pytest model layout signoff sim typical rate-check step-worst crossings model-fit ramp-rate yield \
-	dvbe plots pending clean race-edge race-falls idle
+	dvbe plots pending clean race-edge race-falls idle detector-level
 
 all: test
 
@@ -67,6 +67,10 @@ race-falls:
 idle:
 	signoff sim $(CONFIG) recovery --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --at low=1.5 --at dwell=10u \
 	  --at start=60u,1m --at temp=-40,105 --out build/idle
+
+# the drop detector's level against the comparator's rising threshold, in mismatch samples at every corner
+detector-level:
+	signoff sim benches/level.toml level --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --out build/detector-level
 
 # shortest benches at the crossings of process, supply, temperature and passives beyond the locked corners
 crossings:

@@ -70,15 +70,18 @@ set static_rise = "$&static_rise_v"
 
 * power-up ramp from 0 V to the corner supply, or to {stop} or {above} the static rising trip where
 * either is set, held to the end of the run
+let level = top_v
 if above_v > 0
-  let top_v = static_rise_v + above_v
+  let level = static_rise_v + above_v
 end
+set top = "$&level"
+let run_end = 1.2 * ramp_time + dwell_time
+set run_end = "$&run_end"
 let ramp_end = ramp_time
-let tstop = 1.2 * ramp_time + dwell_time
 let hold_start = ramp_time + 1u
 let hold_mid = ramp_time + 2u
 let hold_end = ramp_time + 3u
-alter @vsup[pwl] = [ 0 0 $&ramp_end $&top_v $&hold_start $&top_v $&hold_mid $&top_v $&hold_end $&top_v ]
+alter @vsup[pwl] = [ 0 0 $&ramp_end $top $&hold_start $top $&hold_mid $top $&hold_end $top ]
 * return to the project's tolerance and the plain trapezoidal rule for the power-up
 option reltol=1e-4 xmu=0.5
 
@@ -92,14 +95,14 @@ end
 if tmax > 2u
   let tmax = 2u
 end
-tran 10n $&tstop 0 $&tmax
+tran 10n $run_end 0 $&tmax
 
 * window from 0.8 V to the static rising trip, or to the end of a ramp that stops below it
 meas tran t_start when v(VDD)=0.8 rise=1
-if top_v > $static_rise
+if $top > $static_rise
   meas tran t_stop when v(VDD)=$static_rise rise=1
 else
-  let t_stop = tstop
+  let t_stop = $run_end
 end
 meas tran reset_n_max_v max v(RESET_N) from=t_start to=t_stop
 

@@ -133,9 +133,28 @@ if low_level > 0.2
   quit 1
 end
 let above = (half gt 0) * (time gt 130u)
+
+* read a rising trip that lies above the slow ramp again, at 1 mV/us to 110 mV above the falling trip
+* A part whose drop detector reads a dip above its comparator's rising threshold is released only
+* above the detector's level, and is then read with its lag rather than given no figure.
 if vecmax(above) = 0
-  echo "trip: RESET_N did not rise within 60 mV above the falling trip"
-  quit 1
+  echo "trip: RESET_N did not rise within 60 mV above the falling trip, read again at 1 mV/us"
+  let high_top = $fall + 0.110
+  let high_end = 140u + 105u
+  let flat_end = high_end + 15u
+  alter @vsup[pwl] = [ 0 0 20u 1.85 100u 1.85 110u 1.42 130u 1.42 140u $rise_start $&high_end $&high_top $&flat_end $&high_top ]
+  tran 1u $&flat_end 0 5u
+  let half = v(RESET_N) - 0.5 * v(VDD)
+  meas tran low_level find v(RESET_N) at=125u
+  if low_level > 0.2
+    echo "trip: RESET_N did not fall in the dip before the rising run"
+    quit 1
+  end
+  let above = (half gt 0) * (time gt 130u)
+  if vecmax(above) = 0
+    echo "trip: RESET_N did not rise within 110 mV above the falling trip"
+    quit 1
+  end
 end
 meas tran t_rise when half=0 rise=1 td=100u
 if t_rise < 140u

@@ -417,7 +417,7 @@ def response_deck(header, netlist, folder, levels):
         "xcore VDD 0 vdiv nbias o1 a b boora_core",
         "xbias VDD 0 nbias boora_bias",
         "xstage2 VDD 0 o1 nbias 0 released ok uv boora_stage2",
-        "xoutput VDD 0 ok 0 nbias released a b RESET_N boora_output",
+        "xoutput VDD 0 ok 0 released a b RESET_N boora_output",
         "xload RESET_N 0 0 VDD VDD load_out sky130_fd_sc_hd__buf_4",
         "cload RESET_N 0 0.5p",
         "",

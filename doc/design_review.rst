@@ -388,3 +388,10 @@ regulator ripple as a dip.
      - The new detector holds no memory of the rail. Its inputs always follow the branch nodes, and
        its output is held at "good" while it is disarmed.
      - ``make idle`` (recorded runs)
+   * - R26
+     - Release switching kicked the comparator's bias
+     - Ramps of 2 to 10 ms and a rail 2 to 4 mV above the rising trip released RESET_N up to 23
+       times
+     - serious
+     - Detector biased from the timer, 1 pF on nbias
+     - ``por_releases_slow``, ``por_held_releases``

@@ -383,3 +383,36 @@ of their rows, carried 45 to 80 fF on det_out, det_mir, det_high and steady agai
 that the schematic had estimated, and the detector decided later. Placing those devices next to the
 risers took the nodes to 27 to 56 fF and the misses to 70 of 892 and 4 of 180. Both stand in
 signoff/pending. A compact detector is the fix still to be drawn.
+
+Repeated releases on slow power-up ramps
+----------------------------------------
+
+On power-up ramps of 2 to 10 ms RESET_N rose up to five times, and with the rail held 2 or 4 mV
+above the static rising trip it rose up to 23 times in 150 us, each release followed by a fall about
+0.3 us later (the por bench's slow-ramp and held-rail rows on commit 59d39c6, 29 of 45 and 22 of 30
+runs). At the release bad falls from VDD to 0 and det_bias collapses as the detector is disarmed.
+The drawn output block coupled both onto nbias, 5.3 and 5.4 fF, and the gate of the detector's
+reference device xdn sat on nbias as well. nbias dipped by about 16 mV at tt, the first stage's tail
+current fell with it, and o1 rose by 150 mV for a few hundred nanoseconds while the mirror's large
+gate lagged. ok fell, uv put the hysteresis segment back, which left the comparator only the few
+millivolts above the rising trip, and the deglitch filter, just past its threshold, took the release
+back. The loop repeated for as long as the rail stayed in the band. The schematic output block has
+none of this wiring, and ramps of up to 1 ms cross the band within one release time, so no earlier
+row met it. It is the mechanism of the decision chatter of design review R21 once more.
+
+With only the coupling capacitors removed from the extracted netlist, nbias still dipped 6 mV
+through xdn's own gate. The detector now takes its reference from the release timer's diode
+(timer_ref), which the release switches off anyway, so nbias no longer enters the output block. With
+that change alone, held-rail runs at the five corners and -40, 27 and 105 C moved nbias by at most
+0.2 mV at the release and o1 by 7 mV, and every run released once.
+
+The same change took about 0.15 pF of gate and wiring off nbias, and the full sign-off run of the
+working copy then missed two 0.3 us dips, to 1.2 V at sf_cold and -40 C and to 1.0 V at sf_cold and
+27 C (recovery_releases read 0). Both rails lie near the lowest supply at which the comparator is
+valid, the hold is too slow for 0.3 us, and the comparator reads the dip only after the rail has
+returned, for about 0.1 us. nbias follows the rail through its 2.8 Mohm string, so with less charge
+on it the tail current fell further during the dip, and the filter node rose only to 0.70 and
+0.61 V, short of the Schmitt trigger's threshold near 0.8 V (0.82 V before). With 0.1, 0.2, 0.5 and
+1 pF added on nbias it rose to 0.81, 0.92, 1.05 and 1.16 V at sf_cold and -40 C. The bias block now
+holds nbias with a 1 pF MIM capacitor drawn over its string, which also divides any coupling onto
+the line by about three.

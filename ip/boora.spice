@@ -6,5 +6,5 @@ xcore VDD VSS vdiv nbias o1 a b boora_core
 xbias VDD VSS nbias boora_bias
 xstage2 VDD VSS o1 nbias hold released ok uv boora_stage2
 xhold VDD VSS hold boora_hold
-xoutput VDD VSS ok hold nbias released a b RESET_N boora_output
+xoutput VDD VSS ok hold released a b RESET_N boora_output
 .ends boora

@@ -18,4 +18,10 @@ xrb_8 n7 nbias VSS sky130_fd_pr__res_high_po_0p35 w=0.35 l=346
 * diode, the unit that the tail and stage-2 load repeat
 xmb nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* hold nbias
+* The first stage reads a dip of nbias as a low rail, so the line carries 1 pF against whatever couples
+* onto it. The charge also keeps the tail current through a short deep dip of the rail, which the
+* comparator must still read as low.
+xcn nbias VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, drawn over the string
+
 .ends boora_bias

@@ -1,6 +1,6 @@
 * BOORA output stage
 
-.subckt boora_output VDD VSS ok hold nbias released a b RESET_N
+.subckt boora_output VDD VSS ok hold released a b RESET_N
 
 * invert hold for the presets
 xhp hold_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate
@@ -28,10 +28,12 @@ xsink1 sink timer_ref sink_mid VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.
 xsink2 sink_mid timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xsink1
 xkeep sink released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ beats leakage only, xni isolates it when ok falls
 
-* bias the drop detector while RESET_N is low
-xdn det_switch nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit
+* bias the drop detector from the timer's reference while RESET_N is low
+* The comparator's nbias is kept out of this block. Its first stage reads a dip of nbias as a low rail,
+* and bad, det_bias and the arming switch all swing at the release.
+xdn det_switch timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=20 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 0.68 of xtd, as the nbias unit that it replaces
 xde det_ref bad det_switch VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
-xdr det_ref det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the switching off nbias
+xdr det_ref det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdf det_bias det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xdr
 xdb det_bias det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdt det_tail det_bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 times xdb, 18 uA at tt for a fast decision

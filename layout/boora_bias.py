@@ -24,6 +24,24 @@ for x, y in ((xd, y_sd + 0.4), (xg, y_gate)):
     d.rect("met2", x - 0.16, y - 0.2, x_bias + 0.25, y + 0.2)
 d.rect("li", xs - 0.085, ring_box[1] + 0.2, xs + 0.085, y_sd + 0.3)
 
+# draw the capacitor over the string, its top plate taken to the nbias riser on metal 4
+CAP = 22.0
+x_cap, y_cap = left + 2.0, Y0 + 69.2 - CAP - 2.0
+strip, plate = d.capacitor(x_cap, y_cap, CAP, CAP)
+y_strip = (strip[1] + strip[3]) / 2
+d.rect("met4", strip[0], strip[1], x_bias + 0.25, strip[3])
+d.via3(x_bias, y_strip)
+d.via2(x_bias, y_strip)
+d.riser(x_bias, max(end[1], y_gate), y_strip, "met2")
+
+# tie the bottom plate to the ring's top side
+y_top = ring_box[3] - 0.205
+x_tie = x_cap + 1.0
+d.riser(x_tie, plate[3] - 0.25, y_top, "met3")
+d.via2(x_tie, y_top)
+d.rect("met2", x_tie - 0.185, y_top - 0.185, x_tie + 1.2, y_top + 0.185)
+d.via1(x_tie + 1.0, y_top)
+
 # take VDD out across the ring
 d.via1(start[0], start[1])
 y_vdd = ring_box[1] - 1.0

@@ -18,7 +18,7 @@ LOCAL = {"sink", "sink_mid", "ntap", "det_tail", "det_switch", "ptap", "drop_mid
 # column either side of filtered and rail_low keeps their coupling low, since it adds to the release time.
 COLUMNS = ["filtered", None, "rail_low", None, "det_out", "det_mir", "det_high", "steady", "VSS", "driver_VSS", "VDD",
            "driver_VDD", "timer_top", "timer_ref", "ad", "bd", "a", "b", "ok", "hold", "hold_n", "released", "bad",
-           "RESET_N", "det_ref", "det_bias", "nbias"]
+           "RESET_N", "det_ref", "det_bias"]
 
 # list the transistor rows: w, l, left strip, gate, right strip, lvt
 TIMER_ROW = [
@@ -48,7 +48,7 @@ DUMMY = (30, 2, "VSS", "VSS", "VSS", True)
 TAIL = (20, 2, "VSS", "det_bias", "det_tail", True)
 TAIL_BACK = (20, 2, "det_tail", "det_bias", "VSS", True)
 DETECTOR_ROW = [(0.42, 0.5, "det_ref", "bad", "det_switch", False),
-                (4, 4, "det_switch", "nbias", "VSS", True),
+                (1.36, 20, "det_switch", "timer_ref", "VSS", True),
                 (2, 2, "det_bias", "det_bias", "VSS", True),
                 (4, 2, "det_high", "det_bias", "VSS", True),
                 TAIL_BACK, TAIL, DUMMY, A, B, B_BACK, A_BACK, DUMMY]
@@ -269,7 +269,7 @@ for net, ys in stops.items():
 # label the ports
 label("met3", "VSS", X["VSS"], Y_VSS_PIN)
 label("met3", "VDD", X["VDD"], Y_VDD_PIN)
-for net in ("ok", "hold", "nbias", "released", "a", "b", "RESET_N"):
+for net in ("ok", "hold", "released", "a", "b", "RESET_N"):
     label("met3", net, X[net], min(stops[net]))
 
 d.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/boora_output.gds")
