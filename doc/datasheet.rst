@@ -11,10 +11,13 @@ trip in 8 mV steps, and a segment of the divider that is switched in while the r
 the hysteresis. A MOS-threshold hold keeps RESET_N low from 0.8 V until the comparator is valid, and
 an RC deglitch with a release timer and a Schmitt trigger drives the output. While RESET_N is low, a
 dip detector on the comparator's branch nodes restarts the release time whenever the rail is below a
-level about 15 mV under the rising trip, so a dip during the release time is not let through, and
-ripple on a rail that stays inside the operating range is not taken for a dip. A dip that starts
-within about 30 to 42 ns of the end of the release time can still release RESET_N during its fall,
-and the comparator then asserts it again (recorded runs, "Dips at the end of the release time").
+level on average 16 to 35 mV under the rising trip, so a dip during the release time is not let
+through, and ripple on a rail that stays inside the operating range is not taken for a dip. A dip
+that starts within about 28 to 46 ns of the end of the release time can still release RESET_N during
+its fall, and the comparator then asserts it again (recorded runs, "Dips at the end of the release
+time"). The detector's own offset puts its level above the comparator's rising threshold in about
+one part in nine, which is then released at the detector's level, up to 34 mV higher (recorded runs,
+"Drop detector's level in mismatch").
 
 Ports
 -----
@@ -81,7 +84,7 @@ Electrical characteristics
 --------------------------
 
 The figures below come from ``signoff run signoff/boora.toml`` in ``.ci/run`` on a clean clone of
-commit 5d44cc3 (build/signoff/boora, values.csv and table.md), unless the Source column names another
+commit 59ff959 (build/signoff/boora, values.csv and table.md), unless the Source column names another
 bench of the same run or a record. Every block is simulated as its drawn layout extracted with its
 capacitance (shown as "extracted"), and the wires between the blocks are not drawn yet. Min and Max are the extremes over the five corners (tt; ss, 1.71 V; ff, 1.98 V;
 sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with them) and over -40, 0,
@@ -108,9 +111,9 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted
    * - Falling trip, mean -/+ 3 sigma of mismatch
      - -40, 27 and 105 C
-     - 1.565
+     - 1.564
      -
-     - 1.632
+     - 1.633
      - V
      - extracted
    * - Rising trip
@@ -124,12 +127,12 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - -40, 27 and 105 C
      -
      -
-     - 1.662
+     - 1.664
      - V
      - extracted
    * - Hysteresis
      - codes 0000, 1000 and 0111
-     - 25.0
+     - 24.9
      - 29.3
      - 34.1
      - mV
@@ -145,7 +148,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - code 1000 to code 0111 at 27 C
      - 119.4
      - 119.8
-     - 120.2
+     - 120.3
      - mV
      - extracted (trim bench)
    * - Error after one trim at 27 C
@@ -159,13 +162,13 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - 10 samples a corner, each trimmed to its nearest code
      - 2.7
      -
-     - 9.8
+     - 10.1
      - mV
      - extracted (trim_part bench)
    * - Reset delay
      - 100 ns step from 1.8 V to 1.5 V, to RESET_N below 0.2 V
-     - 0.70
-     - 0.85
+     - 0.73
+     - 0.88
      - 1.08
      - us
      - extracted
@@ -192,7 +195,7 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted (end of the run)
    * - Release above the static rising trip
      - power-up ramps of 1, 3, 5 and 10 us and 1 ms
-     - 10.7
+     - 10.8
      -
      -
      - mV
@@ -214,8 +217,8 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
    * - Release time
      - 100 ns step from 1.5 V to the corner supply, to RESET_N rising; every corner, and 30 samples
        at slow_cold and fs_hot
-     - 3.91
-     - 5.42
+     - 3.94
+     - 5.54
      - 8.29
      - us
      - extracted (release bench)
@@ -223,22 +226,22 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - 30 samples at slow_cold and at fs_hot
      -
      -
-     - 3.0
+     - 3.7
      - %
      - extracted (release_spread)
    * - Release on a rail with ripple, from the rail first passing 1.70 V
      - 20 us power-up to a rail of 1.71 V to 1.71 V + pp, 100 and 200 mV at 0.3, 1 and 3 MHz;
        and 100 mV at 1 MHz in 30 samples at slow_cold and sf_cold
-     - 1.86
+     - 1.83
      -
-     - 7.41
+     - 7.44
      - us
      - extracted (ripple bench)
    * - Supply current during reset
      - rail held at 1.5 V, RESET_N low, every corner; and 30 samples at slow_cold and fs_hot
-     - 20.5
-     - 24.9
-     - 28.2
+     - 21.4
+     - 25.1
+     - 30.0
      - uA
      - extracted (release bench)
    * - RESET_N from 0.8 V to the rising trip
@@ -250,14 +253,14 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - extracted
    * - Hold above the lowest valid supply
      - falling and rising sweeps, every corner
-     - 184.7
+     - 184.6
      -
      -
      - mV
      - extracted (valid bench)
    * - Hold above the lowest valid supply, mismatch
      - every sample at -40, 27 and 105 C
-     - 125.0
+     - 125.1
      -
      -
      - mV
@@ -298,17 +301,18 @@ sf, 1.71 V; fs, 1.98 V, with the resistor and capacitor corners that go with the
      - mV
      - model bench
 
-RESET_N rose exactly once on every power-up ramp (1, 3, 5 and 10 us and 1 ms from 0 V) and after
-every dip of the recovery bench, at every corner and temperature, and on the 10 us and 1 ms ramps in
-every mismatch sample, and it never fell again and was high at the end of each run. It did not rise
+RESET_N rose exactly once on every power-up ramp (1, 3, 5 and 10 us and 1, 2, 5 and 10 ms from
+0 V), with the rail held 2 or 4 mV above the static rising trip for 150 us, and after every dip of
+the recovery bench, at every corner and temperature, and on the 10 us and 1 ms ramps in every
+mismatch sample, and it never fell again and was high at the end of each run. It did not rise
 on a 3 us ramp that stopped at 1.5 V, nor after a dip that returned to 1.55 V or 1.615 V, and was low
 at the end of those runs. On a power-up with a 100 ns dip to 1.5 V during the release time it rose
 only above 1.70 V and ended high in all 180 runs. On a rail of 1.71 V to 1.91 V with ripple of 0.3 to
 3 MHz it rose exactly once and never fell again, at every corner and in every mismatch sample run.
 The release time at tt, 27 C and the figures of the other corners without mismatch are those of
 ``signoff sim signoff/boora.toml release --corner tt,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
-on commit 5d44cc3: 5.42 us at tt, 8.14 us at slow_cold, 3.91 us at fast_hot, 7.55 us at sf_cold and
-4.49 us at fs_hot, with 24.9, 23.7, 26.9, 23.1 and 25.9 uA drawn during reset. The detector and the
+on commit 59ff959: 5.54 us at tt, 8.16 us at slow_cold, 3.94 us at fast_hot, 7.56 us at sf_cold and
+4.34 us at fs_hot, with 25.1, 24.0, 26.8, 23.9 and 25.5 uA drawn during reset. The detector and the
 timer's reference draw no current once RESET_N is high. The hold asserts between 0.65 V (fs, 105 C) and
 1.36 V (sf, -40 C) in the valid runs.
 
@@ -349,7 +353,7 @@ Trim
 TRIM is a two's-complement code with TRIM3 as the sign bit. Each code moves the falling trip by about
 8 mV. Each bit switches a segment at the top of the divider and a matching one at its bottom, so the
 divider's source resistance stays at 91.1 to 91.4 kohm over the codes and every code drifts by about
-the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.9 mV of that at code
+the same amount over temperature. The hysteresis follows the bottom leg, and at codes 1000 and 0111 it lies within 2.8 mV of that at code
 0000. The falling trips below are those
 of the trim bench at tt and 27 C in the run above (extracted). At the other corners each code
 lies within 4 mV of these values. To trim a part, measure its falling trip at 27 C with TRIM at
@@ -365,68 +369,68 @@ lies within 4 mV of these values. To trim a part, measure its falling trip at 27
      - Shift (mV)
    * - 1000
      - -8
-     - 1.5353
+     - 1.5352
      - -64.7
    * - 1001
      - -7
      - 1.5423
-     - -57.7
+     - -57.6
    * - 1010
      - -6
-     - 1.5501
+     - 1.5500
      - -49.9
    * - 1011
      - -5
      - 1.5576
-     - -42.4
+     - -42.3
    * - 1100
      - -4
      - 1.5664
-     - -33.6
+     - -33.5
    * - 1101
      - -3
-     - 1.5746
+     - 1.5745
      - -25.4
    * - 1110
      - -2
      - 1.5834
-     - -16.6
+     - -16.5
    * - 1111
      - -1
      - 1.5921
-     - -7.9
+     - -7.8
    * - 0000
      - 0
-     - 1.6000
+     - 1.5999
      - +0.0
    * - 0001
      - 1
-     - 1.6069
-     - +6.9
+     - 1.6070
+     - +7.1
    * - 0010
      - 2
      - 1.6146
-     - +14.6
+     - +14.7
    * - 0011
      - 3
      - 1.6220
-     - +22.0
+     - +22.1
    * - 0100
      - 4
-     - 1.6306
+     - 1.6305
      - +30.6
    * - 0101
      - 5
      - 1.6383
-     - +38.3
+     - +38.4
    * - 0110
      - 6
      - 1.6468
-     - +46.8
+     - +46.9
    * - 0111
      - 7
      - 1.6550
-     - +55.0
+     - +55.1
 
 PNP pair
 --------
@@ -626,7 +630,7 @@ plots predate the divider of commit f1cda24, whose trim bits also switch bottom 
 output block's dip detector and release timer, and the drawing of every block, so they show the trim
 steps, hysteresis and drift of the former divider on the schematics. The tables above are from the
 newer run. The layout picture is written by ``klayout -zz -r layout/plot.py`` from the GDS of commit
-5d44cc3 and shows, from left to right, the core, divider, bias, stage 2, hold and output.
+59ff959 and shows, from left to right, the core, divider, bias, stage 2, hold and output.
 
 .. image:: trip_temperature.png
    :alt: Falling and rising trip against temperature at every corner
@@ -654,7 +658,7 @@ at the release could pull the trip above the rail and start a reset loop. Every 
 VDD or VSS, because the pins have no internal default and a floating pin leaves a trim switch half on.
 Leave TRIM at 0000 in an untrimmed part.
 
-The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 20 to 28 uA while it holds
+The monitor draws 8.2 uA from VDD at 1.8 V (tt, 27 C, rail good), and 21 to 30 uA while it holds
 RESET_N low above about 1.5 V. It needs no reference, bias or enable.
 
 What was not verified
@@ -672,10 +676,14 @@ What was not verified
   dip detector and the resistor-set release timer, and not since.
 - Ripple was run at 0.3, 1 and 3 MHz and 100 and 200 mV on a 1.71 V floor, and in mismatch only at
   100 mV and 1 MHz at slow_cold and sf_cold. Ripple up to 10 MHz was run only in scratch decks, not kept.
-- A 100 ns dip that starts within about 30 to 42 ns of the end of the release time releases RESET_N
-  below 1.56 V in 70 of 892 runs of ``make race-edge``, and a dip on a 1 or 3 us fall in 4 of 180
+- A 100 ns dip that starts within about 28 to 46 ns of the end of the release time releases RESET_N
+  below 1.56 V in 73 of 892 runs of ``make race-edge``, and a dip on a 1 or 3 us fall in 4 of 180
   runs of ``make race-falls``, RESET_N falling again and ending high in each (recorded runs).
-- Supply ramps were run from 0 V to the corner supply in 1 us to 1 ms, and falls in 100 ns to 3 us.
+- In 35 of 300 mismatch runs of ``make detector-level`` the drop detector read a dip above the
+  comparator's rising threshold, by up to 33.8 mV, and such a part is released at the detector's
+  level (recorded runs).
+- The slow-ramp and held-rail rows run without mismatch samples.
+- Supply ramps were run from 0 V to the corner supply in 1 us to 10 ms, and falls in 100 ns to 3 us.
   Slower or faster rails were run on the model only, and on the transistors at three rates.
 - The TRIM inputs were driven only at the rails, through 1 kohm.
 - Aging, latch-up, ESD and substrate noise from neighbouring circuits were not studied.

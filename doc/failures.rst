@@ -352,7 +352,7 @@ hold's channel tracks are now 1.6 um apart instead of 0.8 um, which took detect 
 gives most of the lift that the capacitor was sized for. The worst case reads 1.25 us.
 
 Short dip missed after the deglitch node was extracted
------------------------------------------------------
+------------------------------------------------------
 
 In the same run a 0.3 us dip to 1.2 V at sf_cold and -40 C never reset RESET_N (recovery_releases and
 recovery_falls read 0). The comparator read the dip only after the rail had returned and held ok low
@@ -398,7 +398,10 @@ gate lagged. ok fell, uv put the hysteresis segment back, which left the compara
 millivolts above the rising trip, and the deglitch filter, just past its threshold, took the release
 back. The loop repeated for as long as the rail stayed in the band. The schematic output block has
 none of this wiring, and ramps of up to 1 ms cross the band within one release time, so no earlier
-row met it. It is the mechanism of the decision chatter of design review R21 once more.
+row met it. It is the mechanism of the decision chatter of design review R21 once more. The power-up
+bench bounded the ramp's step at a 500th of the ramp, 20 us on a 10 ms ramp, which stepped over the
+repeated releases: at tt and 27 C the same deck released once with that bound and three or four
+times with bounds of 0.5 to 5 us, so the bound is now at most 2 us.
 
 With only the coupling capacitors removed from the extracted netlist, nbias still dipped 6 mV
 through xdn's own gate. The detector now takes its reference from the release timer's diode
@@ -416,3 +419,17 @@ on it the tail current fell further during the dip, and the filter node rose onl
 1 pF added on nbias it rose to 0.81, 0.92, 1.05 and 1.16 V at sf_cold and -40 C. The bias block now
 holds nbias with a 1 pF MIM capacitor drawn over its string, which also divides any coupling onto
 the line by about three.
+
+Drop detector's level above the rising threshold
+------------------------------------------------
+
+Once the output block and the bias had changed, the netlist gave other mismatch draws, and one sample
+at fast_hot and -40 C made the trip bench give no figure (trip_fall_mismatch and trip_rise_mismatch,
+full sign-off run of the working copy that became commit 59ff959). Its rising run ends 60 mV above
+the falling trip, and RESET_N had not risen. The comparator read good at 1.600 V, 26 mV above its
+falling trip, but the drop detector read a dip up to about 1.634 V and kept the deglitch filter
+preset. The detector's level carries an offset of its own, and ``make detector-level`` puts its
+difference from the comparator's rising threshold at a mean of 16 to 35 mV with a sigma of 18 mV, so
+about one part in nine is released at the detector's level. The spread was there before (30 of 300
+runs on the draws of commit 875eb23). The trip bench now reads such a rise again at 1 mV/us, and the
+spread stands in signoff/pending as an open item.

@@ -489,7 +489,9 @@ commit 1e97710 found 97 of 892 runs below 1.56 V (18 at slow_cold and -40 C, 22 
 the threshold devices next to their risers, which took those nodes to 27 to 56 fF, and found 70 of
 892 (15, 17, 17 and 21), lowest 1.4999 V, in windows of about 30 to 42 ns. RESET_N fell again and
 ended high in every run. A compact detector, drawn with the pair, mirror and threshold stage side by
-side, is the next step.
+side, is the next step. Commit 59ff959 biases the detector from the release timer's reference at
+the current it had from nbias, and found 73 of 892 (14, 19, 17 and 23), lowest 1.4999 V, in windows
+of 28, 38, 34 and 46 ns.
 
 Dips on slower falls during the release time
 --------------------------------------------
@@ -510,7 +512,9 @@ With every block extracted the detector decides later, and the item is open agai
 1e97710 4 of 180 runs released below 1.56 V (lowest 1.5073 V at tt, 105 C, a 1 us fall 4 us after
 1.70 V), and on commit 87951b1, with the detector's devices placed next to their risers, 4 of 180
 (lowest 1.5075 V, the same case, then 1.5103 V at fs_hot, -40 C, 1.5146 V at sf_cold, -40 C and
-1.5523 V at tt, -40 C on a 3 us fall). RESET_N fell again and ended high in every run.
+1.5523 V at tt, -40 C on a 3 us fall). RESET_N fell again and ended high in every run. On commit 59ff959
+4 of 180 again (lowest 1.4999 V at fs_hot, -40 C, a 1 us fall 3 us after 1.70 V, then 1.5001 V at
+tt, 105 C, 1.5078 V at sf_cold, -40 C and 1.5504 V at tt, -40 C on a 3 us fall).
 
 Rippling rail
 -------------
@@ -540,7 +544,8 @@ Release time over mismatch
 
 The release bench holds the rail at 1.5 V, steps it in 100 ns to the corner supply at 50 us and
 measures the release from the start of the step, with 30 mismatch samples. On the circuit of
-b94829e (scratch copy, ``signoff sim``) and in the sign-off run of commit ad3b369 in ``.ci/run``:
+b94829e (scratch copy, ``signoff sim``) and in the sign-off runs of commits ad3b369 and 59ff959 in
+``.ci/run``:
 
 .. list-table::
    :header-rows: 1
@@ -548,12 +553,15 @@ b94829e (scratch copy, ``signoff sim``) and in the sign-off run of commit ad3b36
    * - Corner
      - Circuit of b94829e
      - Commit ad3b369
+     - Commit 59ff959
    * - slow_cold
      - 6.10 to 12.25 us, mean 8.42 us, sigma 18.0%
      - 7.30 to 8.05 us, mean 7.58 us, sigma 2.2%
+     - 7.96 to 8.29 us, mean 8.16 us, sigma 1.0%
    * - fs_hot
      - 3.11 to 5.30 us, mean 4.00 us, sigma 13.3%
      - 3.82 to 4.17 us, mean 4.00 us, sigma 2.7%
+     - 4.28 to 4.87 us, mean 4.47 us, sigma 3.7%
 
 The row ``release_spread`` holds sigma over mean at 5% or less at both corners.
 
@@ -567,6 +575,39 @@ power-up, at every corner at -40 and 105 C, with a return to the corner supply a
 released exactly once after a return to the corner supply and never after a return into the band,
 and RESET_N ended at the level the return called for. The detector holds no memory of the rail, so
 nothing stale is left after a long idle.
+
+Slow power-up ramps and a held rail
+-----------------------------------
+
+The rows por_releases_slow, por_falls_slow and por_end_level_slow run the power-up bench on 2, 5
+and 10 ms ramps, and por_held_releases, por_held_falls and por_held_end_level hold the rail 2 or
+4 mV above the static rising trip of the same run for 150 us, at every corner and at -40, 27 and
+105 C. The ramp's step is bounded at a 500th of the ramp, from 0.2 to 2 us, because a bound of
+20 us on a 10 ms ramp stepped over repeated releases that bounds of 0.5 to 5 us all showed (design
+failures, "Repeated releases on slow power-up ramps"). In the sign-off run of commit 59ff959 every
+one of the 75 runs released RESET_N once, never let it fall again and ended with it high. The runs
+took 6.9 CPU-minutes by their own times, 4.9 for the ramps and 2.0 for the held rail.
+
+Drop detector's level in mismatch
+---------------------------------
+
+The drop detector reads a dip while the rail is below its level, and its level should lie below the
+comparator's rising threshold, so that the comparator alone sets the release. ``make
+detector-level`` runs benches/level.sp in 30 mismatch samples at every corner at -40 and 105 C:
+RESET_N is asserted by a dip to 1.42 V, the rail then rises at 0.2 mV/us from 1.55 V to 1.70 V, and
+the figure is the supply where ok rises less the supply where the detector stops reading a dip.
+On the working copy that became commit 59ff959 the difference averaged 15.6 to 35.1 mV over the
+samples of each corner and temperature (larger at 105 C), with a sigma of 18.0 to 18.5 mV, and 35 of
+300 runs were negative, five at every corner at -40 C and two at 105 C, by up to 33.8 mV (fast_hot,
+-40 C, sample 13). A scratch copy of the deck that read both crossings at 0.8 V instead of half the supply (not kept)
+gave on commit 875eb23, whose netlist gives other mismatch draws, a sigma of 12.8 to 15.0 mV and 30
+of 300 negative runs, by up to 13.5 mV.
+The detector's pair, mirror and threshold stage have an offset of their own of about 1 mV at the
+pair, which the branch nodes' gain of about 14 turns into the spread at the rail, and it is
+independent of the comparator's. A negative part is released only where the detector stops reading
+a dip. The trip bench reads it as hysteresis: sample 13 at fast_hot and -40 C gave 64.0 mV, which
+the trip bench reads on its second, 1 mV/us rising run. The spread stands in ``signoff/pending`` as
+an open item.
 
 CI time
 -------
@@ -656,6 +697,27 @@ record above, so the same work reads differently on different machines of the ki
      - 19 min 45 s
      - 147.8 CPU-minutes (145.4 user, 2.4 sys)
      - SIGNOFF PASS on all seven configurations
+   * - 875eb23 (documents and a step's name only since 5d44cc3), ``make signoff`` in a worktree
+       beside the project on the machine of the rows below, where the lock is not compared (no venv
+       or pytest)
+     - 23 min 37 s
+     - 173.1 CPU-minutes (167.7 user, 5.4 sys), over the budget on this machine
+     - SIGNOFF PASS on all seven configurations
+   * - working copy before 59ff959 with the detector's reference device 1.2 um wide, ``make
+       signoff``
+     - 24 min 52 s
+     - 187.0 CPU-minutes (181.1 user, 5.9 sys), over the budget
+     - SIGNOFF PASS on all seven configurations
+   * - 59ff959 (the slow-ramp and held-rail rows, the detector biased from the timer, 1 pF on nbias)
+     - 23 min 48 s
+     - 176.5 CPU-minutes (170.9 user, 5.6 sys), over the budget
+     - SIGNOFF PASS on all seven configurations
+
+The last three rows ran on one machine, which read 173.1 CPU-minutes for the sign-off alone of a
+commit whose whole ``.ci/run`` had taken 147.8 on the machine of the rows above it, and which gave
+187.0 and 176.5 for two runs of nearly the same work. The runs' own times put the new rows of
+commit 59ff959 at 6.9 CPU-minutes, so its ``.ci/run`` would take about 155 CPU-minutes on the
+machine of the budget. The overrun stands in ``signoff/pending``.
 
 In the run of commit f1cda24 the benches' runs took, in minutes of one core under the full load of
 the machine: trip 24.9 (550 runs), por 17.3 (390), model 12.2 (5), valid 10.0 (465), recovery 9.5
