@@ -86,8 +86,8 @@ alter @vsup[pwl] = [ 0 0 $&ramp_end $top $&hold_start $top $&hold_mid $top $&hol
 option reltol=1e-4 xmu=0.5
 
 * Bound the step at a 500th of the ramp, from 0.2 to 2 us. The step control alone resolves the fast
-* ramps and, past the ramp, the release. A 10 ms ramp bounded at 20 us released RESET_N once where
-* bounds of 0.5 to 5 us gave three or four releases.
+* ramps and, past the ramp, the release. On a slow ramp a longer step can pass over a release that
+* falls back within a microsecond.
 let tmax = ramp_time / 500
 if tmax < 0.2u
   let tmax = 0.2u

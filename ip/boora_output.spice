@@ -31,7 +31,7 @@ xkeep sink released VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 p
 * bias the drop detector from the timer's reference while RESET_N is low
 * The comparator's nbias is kept out of this block. Its first stage reads a dip of nbias as a low rail,
 * and bad, det_bias and the arming switch all swing at the release.
-xdn det_switch timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=20 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 0.68 of xtd, as the nbias unit that it replaces
+xdn det_switch timer_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.36 l=20 ad=0.39 as=0.39 pd=3.3 ps=3.3 $ 0.68 of xtd, 0.45 uA at 1.6 V, tt
 xde det_ref bad det_switch VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the detector
 xdr det_ref det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdf det_bias det_ref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xdr
